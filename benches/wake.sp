@@ -1,0 +1,75 @@
+* Papwake wake-up: enable, power, calibration and settling of the whole reference
+.option num_threads=1
+.include $ROOT/spice/papwake.spice
+.include $ROOT/spice/papwake_cal.spice
+.param cal_vvp="$ROOT/build/rtl/papwake_cal_cosim.vvp"
+.param t_en=1u
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vdl vdd_logic 0 {vdd_logic}
+
+* STIMULUS
+* Clock, enable and reset reach the part through kit buffers on VDD_LOGIC.
+vclk clk_src 0 pulse(0 {vdd_logic} 0.125u 1n 1n 124n 250n)
+ven en_src 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd_logic})
+vrst rst_src 0 pwl(0 0 0.2u 0 0.201u {vdd_logic})
+xdrv_clk clk_src 0 0 vdd_logic vdd_logic clk sky130_fd_sc_hd__buf_2
+xdrv_en en_src 0 0 vdd_logic vdd_logic en sky130_fd_sc_hd__buf_2
+xdrv_rst rst_src 0 0 vdd_logic vdd_logic rst_n sky130_fd_sc_hd__buf_2
+
+* DEVICE AND LOAD
+xdut vdd vdd_logic 0 en clk rst_n vref ready sat papwake
+cload vref 0 2p
+
+.control
+save v(vref) v(ready) v(sat) v(en) i(vdd) v(vdd) v(vdd_logic) v(xdut.hold) v(xdut.xcore.ta) v(xdut.xcore.tb) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
+tran 5n 25u
+
+* timing
+let vhalf = v(vdd_logic)[0]/2
+let vlevel = v(vdd)[0]/2
+meas tran t_en_rise when v(en)=$&vhalf rise=1
+meas tran t_ready when v(ready)=$&vhalf rise=1
+meas tran t_hold_rise when v(xdut.hold)=$&vlevel rise=1
+meas tran t_hold_fall when v(xdut.hold)=$&vlevel fall=1
+let ready_us = (t_ready - t_en_rise)*1e6
+print ready_us
+
+* final value and settling
+meas tran vref_v avg v(vref) from=24u to=25u
+let err = abs(v(vref) - vref_v)
+let outside = err gt (0.005*vref_v)
+let index = vector(length(time))
+let last_out = vecmax(outside*index)
+let t_settle = time[last_out + 1]
+let settle_us = (t_settle - t_en_rise)*1e6
+let wake_us = (settle_us gt ready_us)*settle_us + (settle_us le ready_us)*ready_us
+print settle_us wake_us vref_v
+
+* offsets before and after calibration
+let tap_diff = v(xdut.xcore.tb) - v(xdut.xcore.ta)
+let t_raw0 = t_hold_rise - 0.3u
+let t_raw1 = t_hold_rise - 0.05u
+meas tran vos_raw avg tap_diff from=$&t_raw0 to=$&t_raw1
+meas tran vos_cal avg tap_diff from=24u to=25u
+let vos_raw_mv = abs(vos_raw)*1e3
+let vos_cal_mv = abs(vos_cal)*1e3
+print vos_raw_mv vos_cal_mv
+
+* code, lowest VREF after leaving and supply current
+meas tran code_b0 find v(xdut.trim0) at=25u
+meas tran code_b1 find v(xdut.trim1) at=25u
+meas tran code_b2 find v(xdut.trim2) at=25u
+meas tran code_b3 find v(xdut.trim3) at=25u
+meas tran code_b4 find v(xdut.trim4) at=25u
+meas tran code_b5 find v(xdut.trim5) at=25u
+let code = (code_b0 gt vlevel) + 2*(code_b1 gt vlevel) + 4*(code_b2 gt vlevel) + 8*(code_b3 gt vlevel) + 16*(code_b4 gt vlevel) + 32*(code_b5 gt vlevel)
+meas tran vref_low_v min v(vref) from=$&t_hold_fall to=25u
+meas tran idd avg i(vdd) from=23u to=25u
+let idd_on_ua = -idd*1e6
+meas tran sat_v find v(sat) at=25u
+let sat_level = sat_v gt vhalf
+print code vref_low_v idd_on_ua sat_level
+.endc
+.end

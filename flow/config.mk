@@ -1,0 +1,18 @@
+export DESIGN_NAME = papwake_cal
+export DESIGN_NICKNAME = papwake_cal
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(PROJECT_ROOT)/rtl/papwake_cal.sv
+export SDC_FILE = $(PROJECT_ROOT)/flow/papwake_cal.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+SC_HD_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(SC_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# FLOORPLAN
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY = 0.6

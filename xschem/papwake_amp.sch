@@ -1,0 +1,164 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {TAIL} 0 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -480 0 0 {name=MT W=6.4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -510 0 0 {name=lMTs lab=VDDA}
+C {lab_pin.sym} -20 -480 0 0 {name=lMTg lab=VBP}
+C {lab_pin.sym} 20 -450 0 0 {name=lMTd lab=TS1}
+C {lab_pin.sym} 20 -480 0 0 {name=lMTb lab=VDDA}
+T {4x the bias diode, 4 uA tail} 60 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -360 0 0 {name=MTC W=6.4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -390 0 0 {name=lMTCs lab=TS1}
+C {lab_pin.sym} -20 -360 0 0 {name=lMTCg lab=VCASP}
+C {lab_pin.sym} 20 -330 0 0 {name=lMTCd lab=TS}
+C {lab_pin.sym} 20 -360 0 0 {name=lMTCb lab=VDDA}
+T {cascode keeps the tail flat against VDDA} 60 -380 0 0 0.2 0.2 {}
+T {INPUT PAIR} 0 -260 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -180 0 0 {name=M1 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -210 0 0 {name=lM1s lab=TS}
+C {lab_pin.sym} -20 -180 0 0 {name=lM1g lab=INN}
+C {lab_pin.sym} 20 -150 0 0 {name=lM1d lab=F1}
+C {lab_pin.sym} 20 -180 0 0 {name=lM1b lab=TS}
+T {lvt: the taps sit near 0.35 V; 10 um2 for about 1.5 mV sigma, well inside the trim range} 60 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -180 0 0 {name=M2 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 420 -210 0 0 {name=lM2s lab=TS}
+C {lab_pin.sym} 380 -180 0 0 {name=lM2g lab=INP}
+C {lab_pin.sym} 420 -150 0 0 {name=lM2d lab=F2}
+C {lab_pin.sym} 420 -180 0 0 {name=lM2b lab=TS}
+T {bulk on the tail node, no body effect} 460 -200 0 0 0.2 0.2 {}
+T {FOLDING SINKS AND CASCODES} 0 -60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 170 0 0 {name=lM3d lab=F1}
+C {lab_pin.sym} -20 200 0 0 {name=lM3g lab=VBN}
+C {lab_pin.sym} 20 230 0 0 {name=lM3s lab=VSS}
+C {lab_pin.sym} 20 200 0 0 {name=lM3b lab=VSS}
+T {3 uA, 1 uA left for each cascode branch} 60 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M4 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 170 0 0 {name=lM4d lab=F2}
+C {lab_pin.sym} 380 200 0 0 {name=lM4g lab=VBN}
+C {lab_pin.sym} 420 230 0 0 {name=lM4s lab=VSS}
+C {lab_pin.sym} 420 200 0 0 {name=lM4b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 60 0 0 {name=M5 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=lM5d lab=X1}
+C {lab_pin.sym} -20 60 0 0 {name=lM5g lab=VCASN}
+C {lab_pin.sym} 20 90 0 0 {name=lM5s lab=F1}
+C {lab_pin.sym} 20 60 0 0 {name=lM5b lab=VSS}
+T {wide, so the fold nodes stay low impedance for the trim currents} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=M6 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 30 0 0 {name=lM6d lab=N1}
+C {lab_pin.sym} 380 60 0 0 {name=lM6g lab=VCASN}
+C {lab_pin.sym} 420 90 0 0 {name=lM6s lab=F2}
+C {lab_pin.sym} 420 60 0 0 {name=lM6b lab=VSS}
+T {LOAD} 800 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -480 0 0 {name=M7 W=1.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -510 0 0 {name=lM7s lab=VDDA}
+C {lab_pin.sym} 780 -480 0 0 {name=lM7g lab=X1}
+C {lab_pin.sym} 820 -450 0 0 {name=lM7d lab=Y1}
+C {lab_pin.sym} 820 -480 0 0 {name=lM7b lab=VDDA}
+T {same density as the core mirrors, so VCASP serves here too} 860 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -480 0 0 {name=M8 W=1.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -510 0 0 {name=lM8s lab=VDDA}
+C {lab_pin.sym} 1180 -480 0 0 {name=lM8g lab=X1}
+C {lab_pin.sym} 1220 -450 0 0 {name=lM8d lab=Y2}
+C {lab_pin.sym} 1220 -480 0 0 {name=lM8b lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -360 0 0 {name=M9 W=1.6 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -390 0 0 {name=lM9s lab=Y1}
+C {lab_pin.sym} 780 -360 0 0 {name=lM9g lab=VCASP}
+C {lab_pin.sym} 820 -330 0 0 {name=lM9d lab=X1}
+C {lab_pin.sym} 820 -360 0 0 {name=lM9b lab=VDDA}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -360 0 0 {name=M10 W=1.6 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -390 0 0 {name=lM10s lab=Y2}
+C {lab_pin.sym} 1180 -360 0 0 {name=lM10g lab=VCASP}
+C {lab_pin.sym} 1220 -330 0 0 {name=lM10d lab=N1}
+C {lab_pin.sym} 1220 -360 0 0 {name=lM10b lab=VDDA}
+T {SECOND STAGE} 1600 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -480 0 0 {name=MLIM W=24 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -510 0 0 {name=lMLIMs lab=VDDA}
+C {lab_pin.sym} 1580 -480 0 0 {name=lMLIMg lab=GATE}
+C {lab_pin.sym} 1620 -450 0 0 {name=lMLIMd lab=LIM}
+C {lab_pin.sym} 1620 -480 0 0 {name=lMLIMb lab=VDDA}
+T {Limits the pull-up to 3x its bias and to nothing while the core is off, so the start-up never fights a fully-on M11. Triode in normal operation.} 1660 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -360 0 0 {name=M11 W=6.4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -390 0 0 {name=lM11s lab=LIM}
+C {lab_pin.sym} 1580 -360 0 0 {name=lM11g lab=N1}
+C {lab_pin.sym} 1620 -330 0 0 {name=lM11d lab=AOUT}
+C {lab_pin.sym} 1620 -360 0 0 {name=lM11b lab=VDDA}
+T {load density, so N1 balances near X1} 1660 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=M12 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 -230 0 0 {name=lM12d lab=AOUT}
+C {lab_pin.sym} 1580 -200 0 0 {name=lM12g lab=VBN}
+C {lab_pin.sym} 1620 -170 0 0 {name=lM12s lab=VSS}
+C {lab_pin.sym} 1620 -200 0 0 {name=lM12b lab=VSS}
+T {4 uA from the resistor bias, never from GATE: a GATE-derived sink closes a positive loop around the Miller capacitor} 1660 -220 0 0 0.2 0.2 {}
+C {capa.sym} 1800 -280 0 0 {name=CWAOUT value=20f m=1}
+C {lab_pin.sym} 1800 -310 0 0 {name=lCWAOUTp lab=AOUT}
+C {lab_pin.sym} 1800 -250 0 0 {name=lCWAOUTm lab=VSS}
+T {estimated wire load} 1820 -290 0 0 0.2 0.2 {}
+C {capa.sym} 1300 60 0 0 {name=CWN1 value=10f m=1}
+C {lab_pin.sym} 1300 30 0 0 {name=lCWN1p lab=N1}
+C {lab_pin.sym} 1300 90 0 0 {name=lCWN1m lab=VSS}
+T {estimated wire load} 1320 50 0 0 0.2 0.2 {}
+T {MILLER COMPENSATION} 800 -60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 800 60 0 0 {name=RZ W=1 L=246 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 30 0 0 {name=lRZp lab=CCN}
+C {lab_pin.sym} 800 90 0 0 {name=lRZm lab=CCZ}
+C {lab_pin.sym} 780 60 0 0 {name=lRZb lab=VSS}
+T {80 kohm, above 1/gm of M11, moves the Miller zero into the left half plane} 840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=CC model=cap_mim_m3_1 W=35.4 L=35.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 170 0 0 {name=lCCt lab=CCZ}
+C {lab_pin.sym} 800 230 0 0 {name=lCCb lab=GATE}
+T {2.5 pF, unity gain near 300 kHz with 90 deg margin at tt} 840 190 0 0 0.2 0.2 {}
+T {CC PARK AND EQUALISER} 800 300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MRUNN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 370 0 0 {name=lMRUNNd lab=CCN}
+C {lab_pin.sym} 780 400 0 0 {name=lMRUNNg lab=PARK_B}
+C {lab_pin.sym} 820 430 0 0 {name=lMRUNNs lab=N1}
+C {lab_pin.sym} 820 400 0 0 {name=lMRUNNb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MRUNP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 370 0 0 {name=lMRUNPs lab=N1}
+C {lab_pin.sym} 980 400 0 0 {name=lMRUNPg lab=PARK}
+C {lab_pin.sym} 1020 430 0 0 {name=lMRUNPd lab=CCN}
+C {lab_pin.sym} 1020 400 0 0 {name=lMRUNPb lab=VDDA}
+T {Cc on N1 in closed loop, minimum switches} 1060 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 560 0 0 {name=MPARKN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 530 0 0 {name=lMPARKNd lab=CCN}
+C {lab_pin.sym} 780 560 0 0 {name=lMPARKNg lab=PARK}
+C {lab_pin.sym} 820 590 0 0 {name=lMPARKNs lab=X1}
+C {lab_pin.sym} 820 560 0 0 {name=lMPARKNb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 560 0 0 {name=MPARKP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 530 0 0 {name=lMPARKPs lab=X1}
+C {lab_pin.sym} 980 560 0 0 {name=lMPARKPg lab=PARK_B}
+C {lab_pin.sym} 1020 590 0 0 {name=lMPARKPd lab=CCN}
+C {lab_pin.sym} 1020 560 0 0 {name=lMPARKPb lab=VDDA}
+T {Cc parked on the diode side during the search, so it keeps its closed-loop charge} 1060 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 720 0 0 {name=MEQN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 690 0 0 {name=lMEQNd lab=N1}
+C {lab_pin.sym} 780 720 0 0 {name=lMEQNg lab=EQ}
+C {lab_pin.sym} 820 750 0 0 {name=lMEQNs lab=X1}
+C {lab_pin.sym} 820 720 0 0 {name=lMEQNb lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 720 0 0 {name=MEQP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 690 0 0 {name=lMEQPs lab=X1}
+C {lab_pin.sym} 980 720 0 0 {name=lMEQPg lab=EQ_B}
+C {lab_pin.sym} 1020 750 0 0 {name=lMEQPd lab=N1}
+C {lab_pin.sym} 1020 720 0 0 {name=lMEQPb lab=VDDA}
+T {equalises N1 to the balanced level at the start of every bit} 1060 710 0 0 0.2 0.2 {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDDA}
+C {iopin.sym} -400 -570 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -540 0 0 {name=p3 lab=INP}
+C {ipin.sym} -400 -510 0 0 {name=p4 lab=INN}
+C {opin.sym} -400 -480 0 0 {name=p5 lab=AOUT}
+C {iopin.sym} -400 -450 0 0 {name=p6 lab=GATE}
+C {ipin.sym} -400 -420 0 0 {name=p7 lab=VBP}
+C {ipin.sym} -400 -390 0 0 {name=p8 lab=VCASP}
+C {ipin.sym} -400 -360 0 0 {name=p9 lab=VBN}
+C {ipin.sym} -400 -330 0 0 {name=p10 lab=VCASN}
+C {ipin.sym} -400 -300 0 0 {name=p11 lab=PARK}
+C {ipin.sym} -400 -270 0 0 {name=p12 lab=PARK_B}
+C {ipin.sym} -400 -240 0 0 {name=p13 lab=EQ}
+C {ipin.sym} -400 -210 0 0 {name=p14 lab=EQ_B}
+C {iopin.sym} -400 -180 0 0 {name=p15 lab=F1}
+C {iopin.sym} -400 -150 0 0 {name=p16 lab=F2}
