@@ -70,8 +70,8 @@ linearize v(clk1) v(clk2) v(clk3) v(q1) v(q2) v(q3) v(qlogic1) v(qlogic2) v(qlog
 + v(inn1) v(inn2) v(inn3) v(ps1) v(ps2) v(ps3) v(ns1) v(ns2) v(ns3)
 + i(vlatch1) i(vlatch2) i(vlatch3)
 
-* Samples come from the uniform copy by index, so a sample past the end of
-* the run is an error rather than a stale value.
+* Samples come from the uniform copy by index. ngspice returns 0 for an index
+* past the end, so every late sample is checked against the last point.
 let step = time[1] - time[0]
 let last = length(time) - 1
 let half = vdd_value/2
@@ -113,7 +113,8 @@ while i le 3
     let at245 = rise + floor(245n/step)
     let athold = rise + floor(990n/step)
     if athold gt last
-      let athold = last
+      let errors = errors + 1
+      echo strobe $&k at common mode $&i: run ended early
     end
     let wrong = (v(q$&i)[at50] gt half) ne expect
     let wrong = wrong or ((v(q$&i)[at245] gt half) ne expect)
@@ -150,8 +151,9 @@ while i le 3
     end
     let window = v(inn$&i)[before,after]
     let this_peak = vecmax(window) - held
-    if held - vecmin(window) gt this_peak
-      let this_peak = held - vecmin(window)
+    let this_dip = held - vecmin(window)
+    if this_dip gt this_peak
+      let this_peak = this_dip
     end
     if this_peak gt kick_peak
       let kick_peak = this_peak

@@ -141,11 +141,11 @@ C {lab_pin.sym} 1580 -320 0 0 {name=lQCb lab=VSS}
 C {lab_pin.sym} 1620 -290 0 0 {name=lQCc lab=VSS}
 T {Q3, one unit on the flat current} 1660 -340 0 0 0.2 0.2 {}
 T {RESISTORS} 0 -80 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=2 L=176.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=2 L=180.3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 0 {name=lR1p lab=B}
 C {lab_pin.sym} 0 30 0 0 {name=lR1m lab=E2}
 C {lab_pin.sym} -20 0 0 0 {name=lR1b lab=VSS}
-T {28.7 kohm sets the PTAT share, tuned with R5 for the box drift} 40 -20 0 0 0.2 0.2 {}
+T {29.3 kohm sets the PTAT share, tuned with R5 for the box drift at the calibrated code} 40 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R2AA W=2.7 L=1080 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=lR2AAp lab=A}
 C {lab_pin.sym} 400 30 0 0 {name=lR2AAm lab=TA}

@@ -64,6 +64,7 @@ T {2.46 kohm: a 3 mV step at the 1.2 uA copy, giving an LSB of 0.38 mV at the ma
 C {sky130_fd_pr/res_high_po.sym} 800 -60 0 0 {name=RCM W=1 L=1015 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -90 0 0 {name=lRCMp lab=RLO}
 C {lab_pin.sym} 800 -30 0 0 {name=lRCMm lab=VSS}
+C {lab_pin.sym} 780 -60 0 0 {name=lRCMb lab=VSS}
 T {330 kohm puts the replica inputs near the tap level} 840 -80 0 0 0.2 0.2 {}
 T {BINARY CELLS} 0 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MB0 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
