@@ -27,13 +27,13 @@ C {lab_pin.sym} 420 -250 0 0 {name=lMR2s lab=RS}
 C {lab_pin.sym} 380 -220 0 0 {name=lMR2g lab=RHI}
 C {lab_pin.sym} 420 -190 0 0 {name=lMR2d lab=RD2}
 C {lab_pin.sym} 420 -220 0 0 {name=lMR2b lab=RS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -60 0 0 {name=MND2 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -60 0 0 {name=MND2 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -90 0 0 {name=lMND2d lab=RD2}
 C {lab_pin.sym} 380 -60 0 0 {name=lMND2g lab=RD2}
 C {lab_pin.sym} 420 -30 0 0 {name=lMND2s lab=VSS}
 C {lab_pin.sym} 420 -60 0 0 {name=lMND2b lab=VSS}
-T {16 um2 each, so the subtraction error stays near 5 % of the unit} 460 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MNM2 W=4 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {32 um2 each for a small subtraction error, and wide for a low diode voltage under MR2} 460 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MNM2 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 0 {name=lMNM2d lab=REF}
 C {lab_pin.sym} -20 -60 0 0 {name=lMNM2g lab=RD2}
 C {lab_pin.sym} 20 -30 0 0 {name=lMNM2s lab=VSS}
@@ -61,11 +61,11 @@ C {lab_pin.sym} 800 -250 0 0 {name=lRSTp lab=RHI}
 C {lab_pin.sym} 800 -190 0 0 {name=lRSTm lab=RLO}
 C {lab_pin.sym} 780 -220 0 0 {name=lRSTb lab=VSS}
 T {2.46 kohm: a 3 mV step at the 1.2 uA copy, giving an LSB of 0.38 mV at the main pair} 840 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -60 0 0 {name=RCM W=1 L=1015 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -60 0 0 {name=RCM W=1 L=1538 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -90 0 0 {name=lRCMp lab=RLO}
 C {lab_pin.sym} 800 -30 0 0 {name=lRCMm lab=VSS}
 C {lab_pin.sym} 780 -60 0 0 {name=lRCMb lab=VSS}
-T {330 kohm puts the replica inputs near the tap level} 840 -80 0 0 0.2 0.2 {}
+T {500 kohm lifts the replica inputs to about 0.6 V, so both replica drains keep VSDsat at ff 125 C. The bulks sit on the tail, so the common mode does not move gm.} 840 -80 0 0 0.2 0.2 {}
 T {BINARY CELLS} 0 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MB0 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=lMB0d lab=BD0}
