@@ -54,23 +54,23 @@ C {lab_pin.sym} 380 60 0 0 {name=lM6g lab=VCASN}
 C {lab_pin.sym} 420 90 0 0 {name=lM6s lab=F2}
 C {lab_pin.sym} 420 60 0 0 {name=lM6b lab=VSS}
 T {LOAD} 800 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -480 0 0 {name=M7 W=1.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -480 0 0 {name=M7 W=3.2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -510 0 0 {name=lM7s lab=VDDA}
 C {lab_pin.sym} 780 -480 0 0 {name=lM7g lab=X1}
 C {lab_pin.sym} 820 -450 0 0 {name=lM7d lab=Y1}
 C {lab_pin.sym} 820 -480 0 0 {name=lM7b lab=VDDA}
-T {same density as the core mirrors, so VCASP serves here too} 860 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -480 0 0 {name=M8 W=1.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {2 uA, the density of the core mirrors, so VCASP serves here too} 860 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -480 0 0 {name=M8 W=3.2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -510 0 0 {name=lM8s lab=VDDA}
 C {lab_pin.sym} 1180 -480 0 0 {name=lM8g lab=X1}
 C {lab_pin.sym} 1220 -450 0 0 {name=lM8d lab=Y2}
 C {lab_pin.sym} 1220 -480 0 0 {name=lM8b lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -360 0 0 {name=M9 W=1.6 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -360 0 0 {name=M9 W=3.2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -390 0 0 {name=lM9s lab=Y1}
 C {lab_pin.sym} 780 -360 0 0 {name=lM9g lab=VCASP}
 C {lab_pin.sym} 820 -330 0 0 {name=lM9d lab=X1}
 C {lab_pin.sym} 820 -360 0 0 {name=lM9b lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -360 0 0 {name=M10 W=1.6 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -360 0 0 {name=M10 W=3.2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -390 0 0 {name=lM10s lab=Y2}
 C {lab_pin.sym} 1180 -360 0 0 {name=lM10g lab=VCASP}
 C {lab_pin.sym} 1220 -330 0 0 {name=lM10d lab=N1}

@@ -79,7 +79,7 @@ C {lab_pin.sym} 2620 -710 0 0 {name=lMPCNs lab=VDDA}
 C {lab_pin.sym} 2580 -680 0 0 {name=lMPCNg lab=VBP}
 C {lab_pin.sym} 2620 -650 0 0 {name=lMPCNd lab=VCASN}
 C {lab_pin.sym} 2620 -680 0 0 {name=lMPCNb lab=VDDA}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 -540 0 0 {name=MNCN W=0.42 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -540 0 0 {name=MNCN W=0.42 L=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 -570 0 0 {name=lMNCNd lab=VCASN}
 C {lab_pin.sym} 2580 -540 0 0 {name=lMNCNg lab=VCASN}
 C {lab_pin.sym} 2620 -510 0 0 {name=lMNCNs lab=VSS}

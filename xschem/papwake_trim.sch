@@ -61,11 +61,11 @@ C {lab_pin.sym} 800 -250 0 0 {name=lRSTp lab=RHI}
 C {lab_pin.sym} 800 -190 0 0 {name=lRSTm lab=RLO}
 C {lab_pin.sym} 780 -220 0 0 {name=lRSTb lab=VSS}
 T {2.46 kohm: a 3 mV step at the 1.2 uA copy, giving an LSB of 0.38 mV at the main pair} 840 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -60 0 0 {name=RCM W=1 L=1538 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -60 0 0 {name=RCM W=1 L=1292 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -90 0 0 {name=lRCMp lab=RLO}
 C {lab_pin.sym} 800 -30 0 0 {name=lRCMm lab=VSS}
 C {lab_pin.sym} 780 -60 0 0 {name=lRCMb lab=VSS}
-T {500 kohm lifts the replica inputs to about 0.6 V, so both replica drains keep VSDsat at ff 125 C. The bulks sit on the tail, so the common mode does not move gm.} 840 -80 0 0 0.2 0.2 {}
+T {420 kohm lifts the replica inputs to about 0.5 V: MR2 keeps VSDsat at ff 125 C and the tail cascode at ss -40 C. The bulks sit on the tail, so the common mode does not move gm.} 840 -80 0 0 0.2 0.2 {}
 T {BINARY CELLS} 0 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MB0 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=lMB0d lab=BD0}
