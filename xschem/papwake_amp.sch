@@ -18,26 +18,26 @@ C {lab_pin.sym} 20 -330 0 0 {name=lMTCd lab=TS}
 C {lab_pin.sym} 20 -360 0 0 {name=lMTCb lab=VDDA}
 T {cascode keeps the tail flat against VDDA} 60 -380 0 0 0.2 0.2 {}
 T {INPUT PAIR} 0 -260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -180 0 0 {name=M1 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -180 0 0 {name=M1 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -210 0 0 {name=lM1s lab=TS}
 C {lab_pin.sym} -20 -180 0 0 {name=lM1g lab=INN}
 C {lab_pin.sym} 20 -150 0 0 {name=lM1d lab=F1}
 C {lab_pin.sym} 20 -180 0 0 {name=lM1b lab=TS}
-T {lvt: the taps sit near 0.35 V; 10 um2 for about 1.5 mV sigma, well inside the trim range} 60 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -180 0 0 {name=M2 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt: the taps sit near 0.35 V. 40 um2, because the lvt pair sets most of the raw offset (5.5 mV sigma at 10 um2)} 60 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -180 0 0 {name=M2 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -210 0 0 {name=lM2s lab=TS}
 C {lab_pin.sym} 380 -180 0 0 {name=lM2g lab=INP}
 C {lab_pin.sym} 420 -150 0 0 {name=lM2d lab=F2}
 C {lab_pin.sym} 420 -180 0 0 {name=lM2b lab=TS}
 T {bulk on the tail node, no body effect} 460 -200 0 0 0.2 0.2 {}
 T {FOLDING SINKS AND CASCODES} 0 -60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M3 W=12 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=lM3d lab=F1}
 C {lab_pin.sym} -20 200 0 0 {name=lM3g lab=VBN}
 C {lab_pin.sym} 20 230 0 0 {name=lM3s lab=VSS}
 C {lab_pin.sym} 20 200 0 0 {name=lM3b lab=VSS}
-T {3 uA, 1 uA left for each cascode branch} 60 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M4 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {3 uA, 1 uA left for each cascode branch. 96 um2, the same W/L as 6/4} 60 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=M4 W=12 L=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 0 {name=lM4d lab=F2}
 C {lab_pin.sym} 380 200 0 0 {name=lM4g lab=VBN}
 C {lab_pin.sym} 420 230 0 0 {name=lM4s lab=VSS}
@@ -54,23 +54,23 @@ C {lab_pin.sym} 380 60 0 0 {name=lM6g lab=VCASN}
 C {lab_pin.sym} 420 90 0 0 {name=lM6s lab=F2}
 C {lab_pin.sym} 420 60 0 0 {name=lM6b lab=VSS}
 T {LOAD} 800 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -480 0 0 {name=M7 W=3.2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -480 0 0 {name=M7 W=6.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -510 0 0 {name=lM7s lab=VDDA}
 C {lab_pin.sym} 780 -480 0 0 {name=lM7g lab=X1}
 C {lab_pin.sym} 820 -450 0 0 {name=lM7d lab=Y1}
 C {lab_pin.sym} 820 -480 0 0 {name=lM7b lab=VDDA}
-T {2 uA, the density of the core mirrors, so VCASP serves here too} 860 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -480 0 0 {name=M8 W=3.2 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {W/L 1.6 for VSD - VDSsat at ss -40 C and 1.62 V, 26 um2 for matching. Wide lvt cascodes keep VSD of M7 and M8 above VCASP plus their VSG} 860 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -480 0 0 {name=M8 W=6.4 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -510 0 0 {name=lM8s lab=VDDA}
 C {lab_pin.sym} 1180 -480 0 0 {name=lM8g lab=X1}
 C {lab_pin.sym} 1220 -450 0 0 {name=lM8d lab=Y2}
 C {lab_pin.sym} 1220 -480 0 0 {name=lM8b lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -360 0 0 {name=M9 W=3.2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -360 0 0 {name=M9 W=6.4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 -390 0 0 {name=lM9s lab=Y1}
 C {lab_pin.sym} 780 -360 0 0 {name=lM9g lab=VCASP}
 C {lab_pin.sym} 820 -330 0 0 {name=lM9d lab=X1}
 C {lab_pin.sym} 820 -360 0 0 {name=lM9b lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -360 0 0 {name=M10 W=3.2 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -360 0 0 {name=M10 W=6.4 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -390 0 0 {name=lM10s lab=Y2}
 C {lab_pin.sym} 1180 -360 0 0 {name=lM10g lab=VCASP}
 C {lab_pin.sym} 1220 -330 0 0 {name=lM10d lab=N1}
@@ -82,12 +82,12 @@ C {lab_pin.sym} 1580 -480 0 0 {name=lMLIMg lab=GATE}
 C {lab_pin.sym} 1620 -450 0 0 {name=lMLIMd lab=LIM}
 C {lab_pin.sym} 1620 -480 0 0 {name=lMLIMb lab=VDDA}
 T {Limits the pull-up to 3x its bias and to nothing while the core is off, so the start-up never fights a fully-on M11. Triode in normal operation.} 1660 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 -360 0 0 {name=M11 W=6.4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -360 0 0 {name=M11 W=8 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -390 0 0 {name=lM11s lab=LIM}
 C {lab_pin.sym} 1580 -360 0 0 {name=lM11g lab=N1}
 C {lab_pin.sym} 1620 -330 0 0 {name=lM11d lab=AOUT}
 C {lab_pin.sym} 1620 -360 0 0 {name=lM11b lab=VDDA}
-T {load density, so N1 balances near X1} 1660 -380 0 0 0.2 0.2 {}
+T {N1 sits within 1 mV of X1 in closed loop at tt (sigma 5 mV over 20 seeds), so EQ leaves AOUT near GATE} 1660 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=M12 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 0 {name=lM12d lab=AOUT}
 C {lab_pin.sym} 1580 -200 0 0 {name=lM12g lab=VBN}
@@ -123,18 +123,8 @@ C {lab_pin.sym} 1020 370 0 0 {name=lMRUNPs lab=N1}
 C {lab_pin.sym} 980 400 0 0 {name=lMRUNPg lab=PARK}
 C {lab_pin.sym} 1020 430 0 0 {name=lMRUNPd lab=CCN}
 C {lab_pin.sym} 1020 400 0 0 {name=lMRUNPb lab=VDDA}
-T {Cc on N1 in closed loop, minimum switches} 1060 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 560 0 0 {name=MPARKN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 530 0 0 {name=lMPARKNd lab=CCN}
-C {lab_pin.sym} 780 560 0 0 {name=lMPARKNg lab=PARK}
-C {lab_pin.sym} 820 590 0 0 {name=lMPARKNs lab=X1}
-C {lab_pin.sym} 820 560 0 0 {name=lMPARKNb lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 560 0 0 {name=MPARKP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 530 0 0 {name=lMPARKPs lab=X1}
-C {lab_pin.sym} 980 560 0 0 {name=lMPARKPg lab=PARK_B}
-C {lab_pin.sym} 1020 590 0 0 {name=lMPARKPd lab=CCN}
-C {lab_pin.sym} 1020 560 0 0 {name=lMPARKPb lab=VDDA}
-T {Cc parked on the diode side during the search, so it keeps its closed-loop charge} 1060 550 0 0 0.2 0.2 {}
+T {Cc on N1 in closed loop, open while PARK, minimum switches} 1060 390 0 0 0.2 0.2 {}
+T {CCN floats during the search, so Cc keeps its closed-loop charge and parking never moves GATE} 1060 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 720 0 0 {name=MEQN W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 690 0 0 {name=lMEQNd lab=N1}
 C {lab_pin.sym} 780 720 0 0 {name=lMEQNg lab=EQ}

@@ -163,11 +163,11 @@ C {sky130_fd_pr/res_high_po.sym} 800 120 0 0 {name=R2BB W=2.7 L=1080 model=res_h
 C {lab_pin.sym} 800 90 0 0 {name=lR2BBp lab=TB}
 C {lab_pin.sym} 800 150 0 0 {name=lR2BBm lab=VSS}
 C {lab_pin.sym} 780 120 0 0 {name=lR2BBb lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R4 W=2 L=1169 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=R4 W=2 L=1175 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=lR4p lab=VREF}
 C {lab_pin.sym} 1200 30 0 0 {name=lR4m lab=VSS}
 C {lab_pin.sym} 1180 0 0 0 {name=lR4b lab=VSS}
-T {190 kohm for 0.8 V} 1240 -20 0 0 0.2 0.2 {}
+T {190 kohm, VREF centred between the corners after calibration} 1240 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 0 0 0 {name=R5A W=1 L=138.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 -30 0 0 {name=lR5Ap lab=E3}
 C {lab_pin.sym} 1600 30 0 0 {name=lR5Am lab=A}

@@ -37,20 +37,20 @@ C {lab_pin.sym} 720 -670 0 0 {name=l15 lab=DN}
 C {lab_pin.sym} 720 -700 0 0 {name=l16 lab=VDDA}
 T {lvt 1.5/0.35 still resolves within 30 ns
 at a VSG of 0.53 V (ss -40 C, 1.62 V)} 760 -740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -580 0 0 {name=M5 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -580 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -610 0 0 {name=l17 lab=DP}
 C {lab_pin.sym} 380 -580 0 0 {name=l18 lab=CLKB}
 C {lab_pin.sym} 420 -550 0 0 {name=l19 lab=FP}
 C {lab_pin.sym} 420 -580 0 0 {name=l20 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -580 0 0 {name=M6 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -580 0 0 {name=M6 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -610 0 0 {name=l21 lab=DN}
 C {lab_pin.sym} 680 -580 0 0 {name=l22 lab=CLKB}
 C {lab_pin.sym} 720 -550 0 0 {name=l23 lab=FN}
 C {lab_pin.sym} 720 -580 0 0 {name=l24 lab=VDDA}
-T {The tail is split into two weak switches below the pair,
-whose sources stay on VDDA. DP and DN rest at VDDA and
-move little when the switches close, so the pair sends
-back little charge. A strobe leaves under 10 uV on INN.} 760 -620 0 0 0.2 0.2 {}
+T {The tail is split into two switches below the pair,
+whose sources stay on VDDA. The switches are strong, so
+the pair sets the current. Weak 0.42/1 switches set it
+themselves and left over 190 mV of hysteresis.} 760 -620 0 0 0.2 0.2 {}
 T {CROSS-COUPLED PAIRS} 360 -480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=M7 W=1 L=0.18 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l25 lab=FP}
@@ -193,14 +193,3 @@ C {lab_pin.sym} 1120 460 0 0 {name=l120 lab=VSS}
 T {NOR latch holds Q through reset. The series
 pfets are 1.5 um to match the nfets and drive
 one level shifter within a few ns.} 1160 220 0 0 0.2 0.2 {}
-T {INPUT BALANCE} -40 140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 260 0 0 {name=C1 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 230 0 0 {name=l121 lab=INP}
-C {lab_pin.sym} 0 290 0 0 {name=l122 lab=VDDA}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 260 0 0 {name=C2 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 150 230 0 0 {name=l123 lab=INP}
-C {lab_pin.sym} 150 290 0 0 {name=l124 lab=VDDA}
-T {2 pF from INP to VDDA, like C_hold on INN.
-The strobe's kick then moves both inputs alike.
-Without it, 10 kohm on INP against the held INN
-gave over 1 mV of offset at ff 125 C.} -40 340 0 0 0.2 0.2 {}

@@ -16,13 +16,13 @@ C {lab_pin.sym} 20 -390 0 0 {name=lMRTCs lab=RS1}
 C {lab_pin.sym} -20 -360 0 0 {name=lMRTCg lab=VCASP}
 C {lab_pin.sym} 20 -330 0 0 {name=lMRTCd lab=RS}
 C {lab_pin.sym} 20 -360 0 0 {name=lMRTCb lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -220 0 0 {name=MR1 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -220 0 0 {name=MR1 W=60 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -250 0 0 {name=lMR1s lab=RS}
 C {lab_pin.sym} -20 -220 0 0 {name=lMR1g lab=RLO}
 C {lab_pin.sym} 20 -190 0 0 {name=lMR1d lab=REF}
 C {lab_pin.sym} 20 -220 0 0 {name=lMR1b lab=RS}
-T {copy of M1 and M2} 60 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -220 0 0 {name=MR2 W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {M1 and M2 at the same W/L and current, so gm tracks. 360 um2, because an lvt pair of 40 um2 has 2.7 mV of offset against a step of a few mV} 60 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -220 0 0 {name=MR2 W=60 L=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -250 0 0 {name=lMR2s lab=RS}
 C {lab_pin.sym} 380 -220 0 0 {name=lMR2g lab=RHI}
 C {lab_pin.sym} 420 -190 0 0 {name=lMR2d lab=RD2}
@@ -38,12 +38,12 @@ C {lab_pin.sym} 20 -90 0 0 {name=lMNM2d lab=REF}
 C {lab_pin.sym} -20 -60 0 0 {name=lMNM2g lab=RD2}
 C {lab_pin.sym} 20 -30 0 0 {name=lMNM2s lab=VSS}
 C {lab_pin.sym} 20 -60 0 0 {name=lMNM2b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MND W=0.5 L=4 nf=1 mult=32 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MND W=0.5 L=4 nf=1 mult=44 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 50 0 0 {name=lMNDd lab=REF}
 C {lab_pin.sym} -20 80 0 0 {name=lMNDg lab=REF}
 C {lab_pin.sym} 20 110 0 0 {name=lMNDs lab=VSS}
 C {lab_pin.sym} 20 80 0 0 {name=lMNDb lab=VSS}
-T {Carries gm times the step, 32 units. Every cell is a multiple of one 0.5/4 unit, because W-scaled or multi-finger cells miss the sum of the lower bits by 5 units. The kit scales each cell's mismatch by its multiplier, so one draw a cell is right.} 60 60 0 0 0.2 0.2 {}
+T {Carries gm times the step, 44 units. Every cell is a multiple of one 0.5/4 unit, because W-scaled or multi-finger cells miss the sum of the lower bits by 5 units. The kit scales each cell's mismatch by its multiplier, so one draw a cell is right.} 60 60 0 0 0.2 0.2 {}
 T {STEP} 800 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -480 0 0 {name=MST W=1.6 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -510 0 0 {name=lMSTs lab=VDDA}
@@ -56,16 +56,16 @@ C {lab_pin.sym} 820 -390 0 0 {name=lMSTCs lab=ST1}
 C {lab_pin.sym} 780 -360 0 0 {name=lMSTCg lab=VCASP}
 C {lab_pin.sym} 820 -330 0 0 {name=lMSTCd lab=RHI}
 C {lab_pin.sym} 820 -360 0 0 {name=lMSTCb lab=VDDA}
-C {sky130_fd_pr/res_high_po.sym} 800 -220 0 0 {name=RST W=1 L=7.57 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 -220 0 0 {name=RST W=1 L=15.14 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -250 0 0 {name=lRSTp lab=RHI}
 C {lab_pin.sym} 800 -190 0 0 {name=lRSTm lab=RLO}
 C {lab_pin.sym} 780 -220 0 0 {name=lRSTb lab=VSS}
-T {2.46 kohm: a 3 mV step at the 1.2 uA copy, giving an LSB of 0.38 mV at the main pair} 840 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -60 0 0 {name=RCM W=1 L=1292 model=res_high_po spiceprefix=X mult=1}
+T {4.9 kohm: a 6 mV step at the 1.2 uA copy. With 44 units in the diode, the LSB is 0.32 mV near mid-code at tt} 840 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -60 0 0 {name=RCM W=1 L=1230 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -90 0 0 {name=lRCMp lab=RLO}
 C {lab_pin.sym} 800 -30 0 0 {name=lRCMm lab=VSS}
 C {lab_pin.sym} 780 -60 0 0 {name=lRCMb lab=VSS}
-T {420 kohm lifts the replica inputs to about 0.5 V: MR2 keeps VSDsat at ff 125 C and the tail cascode at ss -40 C. The bulks sit on the tail, so the common mode does not move gm.} 840 -80 0 0 0.2 0.2 {}
+T {About 390 kohm lifts the replica inputs near 0.5 V. It is set between MR2 at ff 125 C (80 mV over VDSsat) and the tail cascode MRTC at ss -40 C and 1.62 V (69 mV). The bulks sit on the tail, so the common mode does not move gm.} 840 -80 0 0 0.2 0.2 {}
 T {BINARY CELLS} 0 200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MB0 W=0.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=lMB0d lab=BD0}

@@ -1,0 +1,80 @@
+# Papwake
+
+Papwake is a duty-cycled 0.8 V bandgap reference in SKY130 for the power-management island of an accelerator. It is switched off between bursts, and every enable brings VREF back, with the error amplifier's offset calibrated, within 20 us. The core is a Banba cell on sky130_fd_pr__pnp_05v5 (Q2 of eight units) with a VT·ln(T/T0) curvature branch through two matched R5 resistors. A two-stage Miller amplifier holds the taps equal, and a 6-bit current trim in its first-stage load cancels its offset. A StrongARM latch and a successive-approximation engine in SystemVerilog run that calibration on every wake.
+
+```
+ VDD ──► papwake_header ──► VDDA ──┬──► papwake_startup ── kick into node A
+            ▲                      │
+            │ EN_B (shifter on VDD)└──► papwake_core ─────────────────► VREF (2 pF)
+            │                           mirrors, PNP array, resistors,
+            │                           amplifier, trim DAC, switches
+            │                              ▲                    │ AOUT, GATE
+            │   hold short park eq strobe  │                    ▼
+            │   trim[5:0] ─── 11 shifters ─┘              papwake_latch
+            │                                                   │
+ EN, CLK ──► papwake_cal (RTL on VDD_LOGIC) ◄──── shifter ──────┘
+ RST_N       └──► READY, SAT
+```
+
+## Results
+
+Every figure below is from the schematic (no block is drawn yet). Rows come from one whole `signoff run signoff/papwake.toml` of this revision (8 cores, 9 minutes), corners tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C), mismatch over 20 fixed seeds where the row asks for it. Figures marked "wake" are from `signoff sim signoff/papwake.toml wake --corner C --samples 0`.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| function_typ, VREF | 0.792 to 0.808 V | 0.7997 V | tt | met |
+| function_corners, VREF | 0.784 to 0.816 V | 0.7863 to 0.8089 V | ff, ss (wake) | met |
+| wake_time | ≤ 20 us | 15.38 us | every corner | met |
+| idd_on | ≤ 60 uA | 37.5 uA | tt | met |
+| idd_off | ≤ 500 nA | 0.97 nA | ss −40 C | met |
+| drift | ≤ 50 ppm/C | 39.5 ppm/C | ff | met |
+| loop_stability | ≥ 45° | 88.1° | ff | met |
+| startup | 0.776 to 0.824 V | 0.782 V | ff | met |
+| vos_cal | ≤ 0.4 mV | 1.96 mV, 26 of 60 seeds outside | ss seed 6 | open |
+| vref_mismatch | 0.788 to 0.812 V | 0.735 to 0.834 V | tt seeds | open |
+| psrr | ≥ 40 dB | 25.5 dB | ss | open |
+| model_agreement | ≤ 1.5 mV | no model yet | | open |
+| logic_bench, logic_reset | 0 | 0, 0 | Icarus | met |
+| flow_violations | 0 | 0 | sky130hd flow | met |
+| flow setup, hold slack | ≥ 0 ns | 9.27 ns, 0.106 ns | slow and fast corners | met |
+
+The open rows and the parts not built yet are listed, with their reasons, in signoff/pending, which CI prints. The design review and its runs are in doc/design_review.rst, and the failures met on the way are in doc/failures.md.
+
+## Use
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD | supply | analog supply, 1.62 to 1.98 V |
+| VDD_LOGIC | supply | engine supply, 1.62 to 1.98 V |
+| VSS | ground | |
+| EN | in | wake request, any time |
+| CLK | in | 4 MHz engine clock |
+| RST_N | in | asynchronous reset, active low |
+| VREF | out | 0.8 V, for a 2 pF load |
+| READY | out | VREF calibrated and in band |
+| SAT | out | every decision agreed, so the offset is beyond the trim range or VDDA is missing |
+
+## Set-up and commands
+
+The project needs ngspice, xschem, Icarus Verilog, Yosys, OpenROAD with its flow in $FLOW_HOME, the SKY130 PDK under $PDK_ROOT, Python 3 with pytest, and `signoff`, the sign-off tool that judges every row. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, which is not a sign-off.
+
+From a fresh clone:
+
+```
+make sim-typ     # the whole reference at 27 C and 1.8 V, from EN to settled VREF, with its figures
+make test        # the project's own tests, then signoff run on the whole configuration
+```
+
+`make wake CORNER=ss TEMP=-40` replays one wake and calibration at a corner and temperature. `.ci/run` installs what CI needs and calls `make test`.
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf cells (core, amplifier, trim, latch, start-up, header, shifter) |
+| spice/ | the hand-written top level and the engine's d_cosim wrapper |
+| rtl/ | papwake_cal, the calibration engine |
+| benches/ | ngspice decks, the drift command and the logic benches |
+| flow/ | the OpenROAD flow script for the engine |
+| papwake/ | measurement code with its tests in tests/ |
+| signoff/ | configuration, the locked limits and the pending list |
+
+The core follows Xiao Changzhi and Li Yan, "Design of a low temperature drift bandgap reference source with a wide temperature range" (in Chinese), Electronic Components and Materials, 2025, 44(10): 1211-1219: section 1 for the Banba cell (equation 1) and section 2 for the third PNP branch whose VT·ln(T/T0) current through R5 cancels the curvature of VBE (equations 6 and 7). Its piecewise compensation and its trim of the output are not used here.

@@ -1,0 +1,40 @@
+# Design failures
+
+Each entry is a failure met while building the first cut, with its cause and the fix that stands in the sources. Figures are from `signoff sim` runs on the schematic.
+
+## Core and amplifier
+
+- **Trim nets merged.** The trim DAC had nets D2 and d2, which ngspice reads as one node, so two bit outputs were shorted. We renamed the nets with whole words.
+- **Bias stuck at zero current.** With cascoded bias feeds, the amplifier's bias generator had a stable state with every device off. The bias now starts from a res_high_po resistor (1.1 MΩ) from VDDA into a diode-connected NMOS, which has no zero-current state.
+- **Second-stage sink inside the loop.** The output-stage sink M12 was first mirrored from GATE. That made a positive feedback path around Cc, and the loop bench showed −27° of phase margin and the wake bench an oscillation. M12 now takes its gate from the resistor-fed NMOS bias.
+- **Start-up kick fought the amplifier.** The kick first pulled GATE low directly. At power-up the second stage held GATE high with M11 fully on, and the pair formed a relaxation oscillator. The kick now lifts node A, so the amplifier itself sees the core too low and pulls GATE down, and a limiter (MLIM, gate on GATE) keeps M11 from pulling up while the core is off.
+- **Limiter deadlock.** A first limiter biased from VBP settled at the M12 current with the core off. Driving MLIM from GATE removed that state.
+- **DAC nonlinearity at midscale.** Bits made by scaling W, or by more fingers, gave a step of 2.5 mV at the 31 to 32 transition. The bits are now repeated unit devices (mult 1 to 32 of one 0.5/4 unit), so the steps agree to the unit's matching.
+- **LSB too large.** The first replica step gave an LSB near 0.7 mV. Rt was reduced to 2.46 kΩ, which gives 0.385 mV at tt 27 C and 0.545 mV at ff 125 C.
+- **Replica drain in triode at ff.** At ff 125 C the replica MR2 left saturation and the unit current lost its gm tracking. RCM was raised to 420 kΩ and MND2/MNM2 widened to 8/4.
+- **Floating body on RCM.** The body pin of the RCM resistor had no label, so xschem gave it a net of its own and the operating point failed at some corners. The body is now on VSS.
+- **Headroom at ss −40 C 1.62 V.** The amplifier load M7 and M8 sat 28 mV below VDSsat at ss −40 C and 1.62 V, because their VSD is VDDA − VCASP − VSG of the lvt cascode above them. Widening the load to 3.2/2 and the cascodes to 3.2/1 gave 54 mV, but it moved the nominal search to a wrong code (see the next entry). The load is now 6.4/4 with 6.4/1 lvt cascodes, M3 and M4 are 12/8, and RCM is 1230 squares. The headroom bench gives 51 mV (M3 and M4) as the smallest VSD − VDSsat.
+- **Amplifier output loaded by the latch.** The latch carried 2 pF of MIM on INP, which balanced its kick in the latch bench. In the wake it loaded AOUT. During the search AOUT could not cross GATE within the two integrate clocks, so it kept the previous bit's level and the decisions repeated (code 63 or 0 with a raw offset of a few mV). At the end of the leave phase the same 2 pF shared its charge with C_hold and pulled GATE by 0.12 V, so VREF fell to 0.3 V to 0.4 V. The capacitors are gone. The widened load above had only exposed this, and it is kept.
+- **Latch memory.** With the split-tail switches at 0.42/1, the tail set the current and the input pair only acted as a resistor. The latch threshold bench found over 190 mV of hysteresis at tt. The switches are now 1/0.15, which leaves 0.6 mV of hysteresis and a threshold 26.5 mV above INN with a 10 kΩ source.
+- **Raw offset beyond the trim range.** Twenty mismatch seeds of the closed loop at code 32 gave a raw offset sigma of 6.7 mV at tt, against a trim range of ±12 mV. Scaling one device group at a time showed the lvt input pair at 5.5 mV and the load at 2.6 mV. M1 and M2 are now 20/2, the load 6.4/4 and M3 and M4 12/8, which gives 3.45 mV sigma and −8.3 mV to 6.1 mV over the same seeds.
+- **Cc park kicked GATE.** Parking Cc on X1 assumed that N1 sits at X1 in closed loop. After the load was resized, N1 sat 20 mV below X1, and parking stepped GATE by up to 15 mV, which moved the core during the search and ended one seed at code 0. M11 is now 8/2, which brings N1 to within 1 mV of X1 at tt, and the Cc plate floats during the search instead of parking on X1.
+- **Replica offset against its step.** The replica pair had 2.7 mV of offset sigma at 20/2 against a 3 mV step, so in some seeds the unit current nearly vanished and the search ran to code 0 with SAT. The replica is now 60/6 with a 6 mV step. The larger replica gave less gm per unit of step than expected (an LSB of 0.22 mV with a 64-unit diode), so the diode is 44 units. The LSB is 0.32 mV near mid-code at tt, and the DAC steps 0.41 mV at the low end and 0.27 mV at the high end, which is not understood yet.
+
+## Open
+
+- **Equalised start of each bit.** EQ sets N1 to X1 at the start of every bit. In closed loop N1 sits within 1 mV of X1 at tt, but 18 mV above it at ss and 28 mV below it at ff, and two integrate clocks turn that into 0.4 mV to 0.8 mV of residue at ss (vos_cal in signoff/pending). In operating points at the three corners, sizing M11 at the load's length (9.6/4) widened the spread of N1 − X1 from 46 mV to 74 mV, and doubling MLIM as well left 56 mV.
+- **Latch reset current at ff.** The 1/0.15 tail switches leak 0.41 uA through the reset devices at ff 125 C (latch bench). It counts only while the reference is on.
+
+- **PSRR at 10 kHz.** The psrr bench gives 28.9 dB at tt against the specification's 40 dB. The amplifier's NMOS sinks are biased from a resistor to VDDA, so their current moves with the supply and node N1 tracks VDDA by only 0.85. A load-mirrored sink (worse) and a beta-multiplier bias (its leaker too strong) were tried and taken out. The row is in signoff/pending.
+
+## Latch, shifters, header, start-up
+
+- **Header too narrow.** The first header dropped more than the 10 mV budget at ss. It is now W = 120 um in 24 fingers.
+- **Pull-up model out of range.** A high-threshold pull-up at L = 10 um fell outside the kit's bins and the model would not load. It is now 0.42/5.
+- **Latch kickback and race.** The StrongARM's kickback moved the held GATE, and the SR latch could race at a small input. A 2 pF MIM on the input side and a split tail fixed both, and the bench runs at reltol 1e-4.
+
+## Logic
+
+- **Hold decode.** The first sequencer decoded HOLD from the registered phase, one clock late, so S_hold opened after S_short closed. HOLD is now registered from the next phase (`hold <= (phase_next == ENTER) || ...`), so it changes on the same edge as the phase.
+- **Bit order through d_cosim.** The d_cosim input and output vectors map their bits in ascending order, so a [3:0]-style vector reached the netlist mirrored and the trim code reached the DAC reversed. The wrapper now declares its vectors as [0:3] and [0:13], in the order of the netlist's ports.
+- **Icarus and $isunknown.** The test bench first used $isunknown, which this Icarus 13 returns as 1 on a known concatenation, so every clock reported an unknown output. The bench now compares the reduction XOR of the outputs with 1'bx.
