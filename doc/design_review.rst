@@ -19,7 +19,7 @@ Findings
      - PSRR near 18 dB when Cc is referred to VSS.
      - high
      - Folded cascode referred to VDDA, PMOS second stage, Cc and C_hold to VDDA.
-     - signoff run, psrr: 25.5 dB (ss), 30.4 dB (tt), 32.1 dB (ff). Still open, because the amplifier sinks are resistor-biased and N1 follows VDDA by only 0.85. Listed in signoff/pending.
+     - signoff run, psrr: 25.5 dB (ss), 30.4 dB (tt), 32.0 dB (ff). Still open, because the amplifier sinks are resistor-biased and N1 follows VDDA by only 0.85. Listed in signoff/pending.
    * - R2
      - A tail-proportional trim step grows with temperature while the offset does not.
      - high
@@ -39,7 +39,7 @@ Findings
      - VREF budget left out the tap dividers.
      - high
      - R2 halves of 2.7 um by 1080 um each.
-     - signoff run, vref_mismatch: 0.735 V to 0.834 V over 20 seeds at tt, 11 outside. The mirrors are not yet sized for matching. Listed in signoff/pending.
+     - signoff run, vref_mismatch: 0.739 V to 0.838 V over 20 seeds at tt, 11 outside. The mirrors are not yet sized for matching. Listed in signoff/pending.
    * - R6
      - Without VDD_LOGIC the header shifter keeps its power-up state.
      - medium
@@ -49,7 +49,7 @@ Findings
      - Sign-off run time has no margin.
      - medium
      - No planted fault aims at a mismatch row. Wake ends by 25 us.
-     - One wake at ss takes 60.1 s on one thread. The whole signoff run takes 9.1 minutes on 8 cores. No fault is built yet (signoff/pending).
+     - One wake at ss takes 60.1 s on one thread. The whole signoff run takes 9.5 minutes on 8 cores. No fault is built yet (signoff/pending).
    * - R8
      - A fixed latch threshold misplaces the null.
      - medium
@@ -64,12 +64,12 @@ Findings
      - One R5 into node A adds to the bow of VBE instead of cancelling it.
      - high
      - Matched R5 into node A and node B, so the current drawn is (VBE1 − VBE3)/R5 from both.
-     - signoff run, drift: 33.9 ppm/C (tt), 23.9 ppm/C (ss), 39.5 ppm/C (ff). ``signoff sim ... drift --corner tt`` with both R5 lengthened 1000 times gives 163 ppm/C, so R5 now sets part of the first-order slope as well. Its curvature share is not separated yet.
+     - signoff run, drift: 33.8 ppm/C (tt), 23.9 ppm/C (ss), 39.5 ppm/C (ff). ``signoff sim ... drift --corner tt`` with both R5 lengthened 1000 times gives 163 ppm/C, so R5 now sets part of the first-order slope as well. Its curvature share is not separated yet.
    * - C2
      - The trim step follows the core current, which the uncalibrated offset moves during the search.
      - medium
      - None yet. The step current (MST) is still a copy of the core current.
-     - Open. The offset budget does not carry this term yet.
+     - Open, listed in signoff/pending (trim_step_core_current). The offset budget does not carry this term yet.
    * - C3
      - The start-up kick can pull GATE while S_hold is open.
      - high

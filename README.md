@@ -18,20 +18,20 @@ Papwake is a duty-cycled 0.8 V bandgap reference in SKY130 for the power-managem
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). Rows come from one whole `signoff run signoff/papwake.toml` of this revision (8 cores, 9 minutes), corners tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C), mismatch over 20 fixed seeds where the row asks for it. Figures marked "wake" are from `signoff sim signoff/papwake.toml wake --corner C --samples 0`.
+Every figure below is from the schematic (no block is drawn yet) and from one whole `signoff run signoff/papwake.toml` of this revision, which took 9.5 minutes on 8 cores. Its corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C), and the mismatch rows use 20 fixed seeds. The run ended SIGNOFF OPEN.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
 | function_typ, VREF | 0.792 to 0.808 V | 0.7997 V | tt | met |
-| function_corners, VREF | 0.784 to 0.816 V | 0.7863 to 0.8089 V | ff, ss (wake) | met |
+| function_corners, VREF | 0.784 to 0.816 V | 0.7863 V to 0.8089 V | ff, ss | met |
 | wake_time | ≤ 20 us | 15.38 us | every corner | met |
 | idd_on | ≤ 60 uA | 37.5 uA | tt | met |
 | idd_off | ≤ 500 nA | 0.97 nA | ss −40 C | met |
-| drift | ≤ 50 ppm/C | 39.5 ppm/C | ff | met |
+| drift | ≤ 50 ppm/C | 39.5 ppm/C (33.8 at tt) | ff | met |
 | loop_stability | ≥ 45° | 88.1° | ff | met |
-| startup | 0.776 to 0.824 V | 0.782 V | ff | met |
+| startup | 0.776 to 0.824 V | 0.786 V | ff | met |
 | vos_cal | ≤ 0.4 mV | 1.96 mV, 26 of 60 seeds outside | ss seed 6 | open |
-| vref_mismatch | 0.788 to 0.812 V | 0.735 to 0.834 V | tt seeds | open |
+| vref_mismatch | 0.788 to 0.812 V | 0.739 V to 0.838 V, 11 of 20 outside | tt seeds | open |
 | psrr | ≥ 40 dB | 25.5 dB | ss | open |
 | model_agreement | ≤ 1.5 mV | no model yet | | open |
 | logic_bench, logic_reset | 0 | 0, 0 | Icarus | met |

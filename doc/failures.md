@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and the fix that stands in the sources. Figures are from `signoff sim` runs on the schematic.
+Each entry is a failure met while building the first cut, with its cause and the fix that stands in the sources. Figures are from `signoff sim` runs on the schematic. Where sizes are compared, the run's netlist was rerun in ngspice with one device group changed.
 
 ## Core and amplifier
 
