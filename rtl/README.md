@@ -13,7 +13,7 @@ papwake_cal sequences every wake of the reference and runs the six-bit successiv
 | pwr_en | out | header on |
 | hold | out | S_hold open |
 | short | out | amplifier inputs shorted to tap A |
-| park | out | Cc parked and the search half-unit on |
+| park | out | Cc released from N1 and the search half-unit on |
 | eq | out | first-stage output equalised |
 | strobe | out | latch evaluates |
 | trim[5:0] | out | trim code, 32 when idle |
