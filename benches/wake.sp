@@ -26,6 +26,10 @@ cload vref 0 2p
 save v(vref) v(ready) v(sat) v(en) i(vdd) v(vdd) v(vdd_logic) v(xdut.hold) v(xdut.xcore.ta) v(xdut.xcore.tb) v(xdut.trim0) v(xdut.trim1) v(xdut.trim2) v(xdut.trim3) v(xdut.trim4) v(xdut.trim5)
 tran 5n 25u
 
+* Windows close just before the last point, because a meas that reaches the
+* run's end fails at some corners.
+let t_end = 24.99u
+
 * timing
 let vhalf = v(vdd_logic)[0]/2
 let vlevel = v(vdd)[0]/2
@@ -37,7 +41,7 @@ let ready_us = (t_ready - t_en_rise)*1e6
 print ready_us
 
 * final value and settling
-meas tran vref_v avg v(vref) from=24u to=24.99u
+meas tran vref_v avg v(vref) from=24u to=$&t_end
 let err = abs(v(vref) - vref_v)
 let outside = err gt (0.005*vref_v)
 let index = vector(length(time))
@@ -52,23 +56,23 @@ let tap_diff = v(xdut.xcore.tb) - v(xdut.xcore.ta)
 let t_raw0 = t_hold_rise - 0.3u
 let t_raw1 = t_hold_rise - 0.05u
 meas tran vos_raw avg tap_diff from=$&t_raw0 to=$&t_raw1
-meas tran vos_cal avg tap_diff from=24u to=24.99u
+meas tran vos_cal avg tap_diff from=24u to=$&t_end
 let vos_raw_mv = abs(vos_raw)*1e3
 let vos_cal_mv = abs(vos_cal)*1e3
 print vos_raw_mv vos_cal_mv
 
 * code, lowest VREF after leaving and supply current
-meas tran code_b0 find v(xdut.trim0) at=24.99u
-meas tran code_b1 find v(xdut.trim1) at=24.99u
-meas tran code_b2 find v(xdut.trim2) at=24.99u
-meas tran code_b3 find v(xdut.trim3) at=24.99u
-meas tran code_b4 find v(xdut.trim4) at=24.99u
-meas tran code_b5 find v(xdut.trim5) at=24.99u
+meas tran code_b0 find v(xdut.trim0) at=$&t_end
+meas tran code_b1 find v(xdut.trim1) at=$&t_end
+meas tran code_b2 find v(xdut.trim2) at=$&t_end
+meas tran code_b3 find v(xdut.trim3) at=$&t_end
+meas tran code_b4 find v(xdut.trim4) at=$&t_end
+meas tran code_b5 find v(xdut.trim5) at=$&t_end
 let code = (code_b0 gt vlevel) + 2*(code_b1 gt vlevel) + 4*(code_b2 gt vlevel) + 8*(code_b3 gt vlevel) + 16*(code_b4 gt vlevel) + 32*(code_b5 gt vlevel)
-meas tran vref_low_v min v(vref) from=$&t_hold_fall to=24.99u
-meas tran idd avg i(vdd) from=23u to=24.99u
+meas tran vref_low_v min v(vref) from=$&t_hold_fall to=$&t_end
+meas tran idd avg i(vdd) from=23u to=$&t_end
 let idd_on_ua = -idd*1e6
-meas tran sat_v find v(sat) at=24.99u
+meas tran sat_v find v(sat) at=$&t_end
 let sat_level = sat_v gt vhalf
 print code vref_low_v idd_on_ua sat_level
 .endc
