@@ -87,7 +87,7 @@ C {lab_pin.sym} 1620 -390 0 0 {name=lM11s lab=LIM}
 C {lab_pin.sym} 1580 -360 0 0 {name=lM11g lab=N1}
 C {lab_pin.sym} 1620 -330 0 0 {name=lM11d lab=AOUT}
 C {lab_pin.sym} 1620 -360 0 0 {name=lM11b lab=VDDA}
-T {N1 sits within 1 mV of X1 in closed loop at tt (sigma 5 mV over 20 seeds), so EQ leaves AOUT near GATE} 1660 -380 0 0 0.2 0.2 {}
+T {N1 sits within 1 mV of X1 in closed loop at tt (sigma 5 mV over 8 seeds), so EQ leaves AOUT near GATE} 1660 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=M12 W=8 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -230 0 0 {name=lM12d lab=AOUT}
 C {lab_pin.sym} 1580 -200 0 0 {name=lM12g lab=VBN}
