@@ -15,7 +15,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Floating body on RCM.** The body pin of the RCM resistor had no label, so xschem gave it a net of its own and the operating point failed at some corners. The body is now on VSS.
 - **Headroom at ss −40 C 1.62 V.** The amplifier load M7 and M8 sat 28 mV below VDSsat at ss −40 C and 1.62 V, because their VSD is VDDA − VCASP − VSG of the lvt cascode above them. Widening the load to 3.2/2 and the cascodes to 3.2/1 gave 54 mV, but it moved the nominal search to a wrong code (see the next entry). The load is now 6.4/4 with 6.4/1 lvt cascodes, M3 and M4 are 12/8, and RCM is 1230 squares. The headroom bench gives 51 mV (M3 and M4) as the smallest VSD − VDSsat.
 - **Amplifier output loaded by the latch.** The latch carried 2 pF of MIM on INP, which balanced its kick in the latch bench. In the wake it loaded AOUT. During the search AOUT could not cross GATE within the two integrate clocks, so it kept the previous bit's level and the decisions repeated (code 63 or 0 with a raw offset of a few mV). At the end of the leave phase the same 2 pF shared its charge with C_hold and pulled GATE by 0.12 V, so VREF fell to 0.3 V to 0.4 V. The capacitors are gone. The widened load above had only exposed this, and it is kept.
-- **Latch memory.** With the split-tail switches at 0.42/1, the tail set the current and the input pair only acted as a resistor. The latch threshold bench found over 190 mV of hysteresis at tt. The switches are now 1/0.15, which leaves 0.6 mV of hysteresis and a threshold 26.5 mV above INN with a 10 kΩ source.
+- **Latch memory.** With the split-tail switches at 0.42/1, the tail set the current and the input pair only acted as a resistor. The latch threshold bench found over 190 mV of hysteresis at tt. The switches are now 1/0.15, which leaves under 4.4 mV of hysteresis and a threshold 26.0 mV above INN at tt with a 10 kΩ source (latch_threshold bench).
 - **Raw offset beyond the trim range.** Twenty mismatch seeds of the closed loop at code 32 gave a raw offset sigma of 6.7 mV at tt, against a trim range of ±12 mV. Scaling one device group at a time showed the lvt input pair at 5.5 mV and the load at 2.6 mV. M1 and M2 are now 20/2, the load 6.4/4 and M3 and M4 12/8, which gives 3.45 mV sigma and −8.3 mV to 6.1 mV over the same seeds.
 - **Cc park kicked GATE.** Parking Cc on X1 assumed that N1 sits at X1 in closed loop. After the load was resized, N1 sat 20 mV below X1, and parking stepped GATE by up to 15 mV, which moved the core during the search and ended one seed at code 0. M11 is now 8/2, which brings N1 to within 1 mV of X1 at tt, and the Cc plate floats during the search instead of parking on X1.
 - **Replica offset against its step.** The replica pair had 2.7 mV of offset sigma at 20/2 against a 3 mV step, so in some seeds the unit current nearly vanished and the search ran to code 0 with SAT. The replica is now 60/6 with a 6 mV step. The larger replica gave less gm per unit of step than expected (an LSB of 0.22 mV with a 64-unit diode), so the diode is 44 units. The LSB is 0.32 mV near mid-code at tt, and the DAC steps 0.41 mV at the low end and 0.27 mV at the high end, which is not understood yet.
@@ -38,3 +38,8 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Hold decode.** The first sequencer decoded HOLD from the registered phase, one clock late, so S_hold opened after S_short closed. HOLD is now registered from the next phase (`hold <= (phase_next == ENTER) || ...`), so it changes on the same edge as the phase.
 - **Bit order through d_cosim.** The d_cosim input and output vectors map their bits in ascending order, so a [3:0]-style vector reached the netlist mirrored and the trim code reached the DAC reversed. The wrapper now declares its vectors as [0:3] and [0:13], in the order of the netlist's ports.
 - **Icarus and $isunknown.** The test bench first used $isunknown, which this Icarus 13 returns as 1 on a known concatenation, so every clock reported an unknown output. The bench now compares the reduction XOR of the outputs with 1'bx.
+
+## Benches
+
+- **Measure window at the end of the run.** At ff the wake bench stopped with an ngspice measure error, because windows that end exactly at 25 us reach one point past the run's data. The windows now close at 24.99 us.
+- **Engine on a dead logic supply.** The first no-logic power-down deck used the whole top level, and ngspice stopped advancing with the engine's co-simulation on a 0 V supply. The deck now holds the analog part alone, with every engine output at 0 V, which is what a dead logic supply gives.
