@@ -18,30 +18,34 @@ Papwake is a duty-cycled 0.8 V bandgap reference in SKY130 for the power-managem
 
 ## Results
 
-The schematic column is from `signoff sim signoff/papwake.toml BENCH` runs of 71e2989, before the estimated wire loads left the drawn core's schematic, except the vos_cal and latch rows, which come from `signoff sim` runs of the revision that gave the latch its 0.42/1 input pair and added benches/latch_mismatch.sp (wake and latch_mismatch at tt, ss and ff; ss sample 10 from its deck by hand, see doc/design_review.rst); `wake --corner tt,ss,ff` runs the nominal wake and 20 fixed mismatch seeds at each corner. The extracted column is from the whole sign-off run of cbc133b, with papwake_core simulated from its capacitance-only extraction and the other cells from their schematics; it took 65 minutes on 8 cores. Because the extracted core does not yet calibrate at ss (signoff/pending, extracted_reference), CI's `signoff run signoff/papwake.toml` still judges the schematic core and prints its own figures and time, and `signoff run signoff/papwake_core.toml` judges the drawn core alone. The extracted drift at tt is from `signoff sim signoff/papwake.toml drift --corner tt` of cbc133b with the layout key, which took 9 minutes alone (VREF 0.80262, 0.8041 and 0.80382 V at −40, 27 and 125 C, code 31). Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C).
+The extracted column is from the whole sign-off run (`signoff run signoff/papwake.toml`) of the revision that brought the drawn core into this configuration, the wake from sleep and benches/wake_gap.sp: papwake_core simulated from its capacitance-only extraction, the latch, start-up, header and shifters from their schematics. It took 27.4 minutes on 8 cores; CI prints the time and figures of its own run. The schematic column is from CI of dc1dd03, which simulated papwake_core's schematic and whose wake bench started from a re-enable about 1.6 us after a disable (the start that benches/wake_gap.sp keeps). `wake` runs the nominal wake and 20 fixed mismatch seeds at each corner; a change of the netlist moves every later mismatch draw, so the seeds of the two columns are different samples. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C).
 
-| Row | Limit | Schematic | Extracted | Where (schematic) | Run | Status |
+| Row | Limit | Extracted | Schematic | Worst where (extracted) | Bench | Status |
 |---|---|---|---|---|---|---|
-| function_typ, VREF | 0.792 to 0.808 V | 0.8039 V | 0.8041 V | tt | wake | met |
-| function_corners, VREF | 0.784 to 0.816 V | 0.8026 V to 0.8042 V | 0.8046 V at ff, none at ss (SAT) | ss, ff | wake | met on the schematic |
-| wake_time | ≤ 20 us | 17.38 us | 17.38 us at tt and ff, 20.9 us and SAT at ss | every corner and seed | wake | met on the schematic |
-| idd_on | ≤ 60 uA | 42.9 uA | 42.6 uA | tt | wake | met |
-| idd_off | ≤ 500 nA | 0.87 nA | 0.85 nA | ff 125 C | pdn | met |
-| drift | ≤ 50 ppm/C | 11.6 ppm/C (10.0 at tt) | 12.4 ppm/C at tt (by hand, see below); not finished in 10 minutes in the whole run | ss | drift | met on the schematic |
-| loop_stability | ≥ 45° | 62.9° | 57.9° | ff | loop | met |
-| startup | 0.776 to 0.824 V | 0.794 V | 0.7946 V at ss | ff | startup | met |
-| vos_cal | ≤ 0.4 mV | 0.436 mV, 58 of 60 seeds within (ff seeds 2 and 19 out) | 45 of 60 within (3 tt, 8 ss, 4 ff seeds out; before the latch change) | ff seed 2 | wake | missed on the schematic (signoff/pending) |
-| vref_mismatch | 0.788 to 0.812 V | 0.7948 V to 0.8098 V, 20 of 20 within | 0.7972 V to 0.8131 V, 19 of 20 within | tt seeds | wake | met on the schematic |
-| psrr | ≥ 40 dB | 60.8 dB | 54.9 dB (55.9 at ff, 56.7 at ss) | tt | psrr | met |
-| core_vref (papwake_core alone) | 0.784 to 0.816 V | | 0.7946 V at ss, 0.7961 V at tt | | core | met |
+| function_typ, VREF | 0.792 to 0.808 V | 0.8041 V | 0.8039 V | tt | wake | met |
+| function_corners, VREF | 0.784 to 0.816 V | 0.8025 V to 0.8046 V | 0.8026 V to 0.8042 V | ff | wake | met |
+| wake_time | ≤ 20 us | 17.38 us | 17.38 us | every corner | wake | met |
+| idd_on | ≤ 60 uA | 42.6 uA | 42.9 uA | tt | wake | met |
+| idd_off | ≤ 500 nA | 0.85 nA | 0.87 nA | ff 125 C | pdn | met |
+| drift | ≤ 50 ppm/C | 14.2 ppm/C (12.4 at tt, 14.0 at ff) | 11.6 ppm/C | ss | drift | met |
+| loop_stability | ≥ 45° | 57.9° (61.0 at tt, 64.3 at ss) | 64.0° | ff | loop | met |
+| startup | 0.776 to 0.824 V | 0.7946 V | 0.7940 V | ss | startup | met |
+| vos_cal | ≤ 0.4 mV | 0.666 mV, 50 of 60 seeds within (8 ff, 2 tt seeds out) | 0.436 mV, 58 of 60 within | ff seed 19 | wake | missed (signoff/pending) |
+| vref_mismatch | 0.788 to 0.812 V | 0.7988 V to 0.8103 V, 20 of 20 within | 0.7973 V to 0.8115 V, 20 of 20 within | tt seed 17 | wake | met |
+| psrr | ≥ 40 dB | 54.9 dB (56.7 at ss, 55.9 at ff) | 64.9 dB | tt | psrr | met |
+| core_vref (papwake_core alone) | 0.784 to 0.816 V | 0.7946 V at ss, 0.7961 V at tt (CI of a4ef8a1) | | ss | core | met |
 | model_agreement | ≤ 1.5 mV | no model yet | | | | open |
 | logic_bench, logic_reset | 0 | 0, 0 | | Icarus | logic | met |
 | flow_violations | 0 | 0 | | sky130hd flow | flow | met |
 | flow setup, hold slack | ≥ 0 ns | 9.28 ns, 0.136 ns | | slow and fast corners | flow | met |
-| drift_stretch | ≤ 15 ppm/C | 11.6 ppm/C | 12.4 ppm/C at tt (by hand) | ss | drift | met on the schematic |
-| vos_cal_stretch | ≤ 0.2 mV | 0.436 mV, 17 of 60 seeds above | | ff seed 2 | wake | missed |
-| latch_rail_calls (own row) | 0 wrong | 0 of 224 calls in every sample at tt, ss and ff | | 2 samples of 32 latches a corner | latch_mismatch | met |
-| latch_step_calls (own row) | 0 wrong | 0 at ss; 2 of 128 in a tt sample, 4 and 2 at ff, all at INN 1.42 V below VDDA, below GATE's range at tt and ff | | tt, ff | latch_mismatch | missed (signoff/pending) |
+| drift_stretch | ≤ 15 ppm/C | 12.4 ppm/C | 10.0 ppm/C | tt | drift | met |
+| vos_cal_stretch | ≤ 0.2 mV | 0.666 mV, 41 of 60 seeds above | 0.436 mV, 17 of 60 above | ff seed 19 | wake | missed |
+| gap_vos_cal (own row) | ≤ 0.4 mV | 0.178 mV at tt, 0.260 mV at ff; at ss code 0 and SAT, no READY | | ss | wake_gap | missed (signoff/pending) |
+| gap_wake_time (own row) | ≤ 20 us | 17.38 us at tt and ff; none at ss | | ss | wake_gap | missed (signoff/pending) |
+| latch_rail_calls (own row) | 0 wrong | 0 of 224 calls in every sample at tt, ss and ff | same | 2 samples of 32 latches a corner | latch_mismatch | met |
+| latch_step_calls (own row) | 0 wrong | 0 at ss; 2 of 128 in a tt sample, 4 and 2 at ff, all at INN 1.42 V below VDDA, below GATE's range at tt and ff | same | tt, ff | latch_mismatch | missed (signoff/pending) |
+
+The latch rows judge the latch's schematic in both columns. The extracted calibration leans about half an LSB positive, and signoff/pending gives what the extracted netlist shows of its cause.
 
 At crossings of the ranges outside CI (benches/crossings.toml: process against temperature and supply, VDD against VDD_LOGIC, passives against transistors) the wake, startup, psrr and loop rows hold as well; doc/design_review.rst gives the figures and the command.
 
@@ -49,7 +53,7 @@ The open rows and the parts not built yet are listed, with their reasons, in sig
 
 ## Layout
 
-papwake_core, the cell that holds the mirrors, the PNP array, the resistors, the amplifier with its trim DAC, the bias cell, the switches and C_hold, is drawn in Magic by layout/papwake_core.tcl. It places the kit's devices through their generators and wires them by its own arithmetic: resistor rows whose fingers are interleaved, a common-centroid PNP array, the twelve mirror units interleaved in one row, and a routing channel whose sensitive tracks sit between supply shields. The bias, amplifier and trim cells are drawn by their own scripts and placed above the channel. DRC (KLayout's and Magic's rules) is clean and LVS matches in CI of a4ef8a1 (signoff/papwake_core.toml), whose core bench simulates the core from its capacitance-only extraction. The benches of signoff/papwake.toml still simulate the core's schematic, because the extracted core does not yet calibrate at ss (signoff/pending, extracted_reference). doc/design_review.rst describes the floorplan and compares extracted with schematic figures.
+papwake_core, the cell that holds the mirrors, the PNP array, the resistors, the amplifier with its trim DAC, the bias cell, the switches and C_hold, is drawn in Magic by layout/papwake_core.tcl. It places the kit's devices through their generators and wires them by its own arithmetic: resistor rows whose fingers are interleaved, a common-centroid PNP array, the twelve mirror units interleaved in one row, and a routing channel whose sensitive tracks sit between supply shields. The bias, amplifier and trim cells are drawn by their own scripts and placed above the channel. DRC (KLayout's and Magic's rules) is clean and LVS matches in CI of a4ef8a1 (signoff/papwake_core.toml), whose core bench simulates the core from its capacitance-only extraction. Every bench of signoff/papwake.toml simulates the core from that extraction. doc/design_review.rst describes the floorplan and compares extracted with schematic figures.
 
 ![papwake_core](doc/papwake_core_layout.png)
 
