@@ -23,8 +23,8 @@ cload vref 0 2p
 save v(vref) v(xdut.gate) v(ready) v(sat) v(en) i(vdd) v(vdd) v(vdd_logic) v(xdut.xana.hold) v(xdut.xana.xcore.ta) v(xdut.xana.xcore.tb) v(xdut.xana.trim0) v(xdut.xana.trim1) v(xdut.xana.trim2) v(xdut.xana.trim3) v(xdut.xana.trim4) v(xdut.xana.trim5)
 * A 25 ns step bounds the quiet stretches only; the edges take their own
 * steps. Against 5 ns it left the code, VREF and the calibrated offset of
-* the extracted ss wake and its sample 6 unchanged and took a fifth fewer
-* time points.
+* the extracted ss wake and its sample 6 unchanged; it took a fifth of the
+* time points off the schematic tt wake (not counted on the extracted one).
 tran 25n 25u
 
 * Windows close just before the last point, because a meas that reaches the

@@ -6,8 +6,8 @@
 * header off at the start, and EN at 1 us turns it on again at the engine's
 * second clock after that (about 1.6 us), with VDDA and the bias nodes part
 * discharged. A first guess near the running solution lets the operating
-* point converge: ss sample 14 (with a 0.75/2 latch pair) and ss sample 10
-* failed gmin and source stepping without it.
+* point converge: when the wake bench started this way, its ss samples 14
+* (with a 0.75/2 latch pair) and 10 failed gmin and source stepping without it.
 .nodeset v(xdut.xana.vdda)=1.62 v(vref)=0.8
 .include $ROOT/spice/papwake.spice
 .include $ROOT/spice/papwake_cal.spice

@@ -271,7 +271,7 @@ Extracted against schematic at tt. The schematic column comes from ``signoff sim
      - 9.97 ppm/C (71e2989)
      - 12.45 ppm/C (``drift --corner tt`` by hand; it timed out in the whole run)
 
-The extracted core first failed the calibration at ss over the mismatch seeds. The cause was the wake bench's start, a re-enable about 1.6 us after a disable, in which the bias cell's start-up waited until HOLD (doc/failures.md, Re-enable from a part-discharged bias cell). The wake bench now starts from sleep, and signoff/papwake.toml simulates the extracted core: in its whole run every ss seed calibrates within 0.4 mV, while 8 ff and 2 tt seeds do not (signoff/pending, vos_cal). The re-enable stays as benches/wake_gap.sp, whose ss wake still ends at code 0 (signoff/pending, gap_vos_cal).
+The extracted core first failed the calibration at ss over the mismatch seeds. The cause was the wake bench's start, a re-enable about 1.6 us after a disable, in which the bias cell's start-up waited until HOLD (doc/failures.md, Re-enable from a part-discharged bias cell). The wake bench now starts from sleep, and signoff/papwake.toml simulates the extracted core: in its whole run every ss seed calibrates within 0.4 mV, while 8 ff and 2 tt seeds did not (CI of e420458), and 6 ff and 2 tt seeds after AOUT's port moved to the end of its track (doc/failures.md, AOUT's long track; signoff/pending, vos_cal). The re-enable stays as benches/wake_gap.sp, whose ss wake still ends at code 0 (signoff/pending, gap_vos_cal).
 
 Latch at the level of GATE
 --------------------------

@@ -678,9 +678,17 @@ pw::rect metal3 [expr {[lindex $bottom 2] - 100}] [expr {[pw::cy $bottom] - 500}
 core::drop VDDA $xv [pw::cy $bottom]
 
 # PORTS AND TRACKS
-set xport [expr {$xchannel0 + 500}]
+# Ports sit at the channel's left end, but AOUT's sits just past its last
+# tap, where the latch joins it: from the left end its track ran 363 um
+# beside TRIM5, and the load on AOUT slows the integration that each
+# decision waits for, which moved calls at ff (signoff/pending, vos_cal).
 foreach port {VDDA VSS VREF GATE MIRROR AOUT A HOLD SHORT PARK EQ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5} {
     set y [core::track $port]
+    if {$port eq "AOUT"} {
+        set xport [expr {[tcl::mathfunc::max {*}[dict get $core::track_x AOUT]] + 1500}]
+    } else {
+        set xport [expr {$xchannel0 + 500}]
+    }
     pw::pin $port m2 $xport [expr {$y - 300}] [expr {$xport + 1000}] [expr {$y + 300}]
     dict lappend core::track_x $port $xport
 }

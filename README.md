@@ -1,6 +1,6 @@
 # Papwake
 
-Papwake is a duty-cycled 0.8 V bandgap reference in SKY130 for the power-management island of an accelerator. It is switched off between bursts, and every enable brings VREF back, with the error amplifier's offset calibrated, within 20 us. The core is a Banba cell on sky130_fd_pr__pnp_05v5 (Q2 of eight units) with a VT·ln(T/T0) curvature branch through two matched R5 resistors. A two-stage Miller amplifier holds the taps equal, and a 6-bit current trim in its first-stage load cancels its offset. A StrongARM latch and a successive-approximation engine in SystemVerilog run that calibration on every wake.
+Papwake is a duty-cycled 0.8 V bandgap reference in SKY130 for the power-management island of an accelerator. It is switched off between bursts, and an enable from sleep brings VREF back, with the error amplifier's offset calibrated, within 20 us (a quick re-enable is not yet met at ss; see Use). The core is a Banba cell on sky130_fd_pr__pnp_05v5 (Q2 of eight units) with a VT·ln(T/T0) curvature branch through two matched R5 resistors. A two-stage Miller amplifier holds the taps equal, and a 6-bit current trim in its first-stage load cancels its offset. A StrongARM latch and a successive-approximation engine in SystemVerilog run that calibration on every wake.
 
 ```
  VDD ──► papwake_header ──► VDDA ──┬──► papwake_startup ── kick into node A
@@ -18,7 +18,7 @@ Papwake is a duty-cycled 0.8 V bandgap reference in SKY130 for the power-managem
 
 ## Results
 
-The extracted column is from the whole sign-off run (`signoff run signoff/papwake.toml`) of the revision that brought the drawn core into this configuration, the wake from sleep and benches/wake_gap.sp: papwake_core simulated from its capacitance-only extraction, the latch, start-up, header and shifters from their schematics. It took 27.4 minutes on 8 cores; CI prints the time and figures of its own run. The schematic column is from CI of dc1dd03, which simulated papwake_core's schematic and whose wake bench started from a re-enable about 1.6 us after a disable (the start that benches/wake_gap.sp keeps). `wake` runs the nominal wake and 20 fixed mismatch seeds at each corner; a change of the netlist moves every later mismatch draw, so the seeds of the two columns are different samples. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C).
+The extracted column is from the whole sign-off run (`signoff run signoff/papwake.toml`) of the revision that moved AOUT's port to the end of its track: papwake_core simulated from its capacitance-only extraction, the latch, start-up, header and shifters from their schematics. It took 31.2 minutes on 8 cores; the same run of e420458, the revision before, took 27.4 minutes, with even the latch benches, which do not hold the core, 11 % faster, so the machine's speed varies between runs. CI prints the time and figures of its own run. The schematic column is from CI of dc1dd03, which simulated papwake_core's schematic and whose wake bench started from a re-enable about 1.6 us after a disable (the start that benches/wake_gap.sp keeps). `wake` runs the nominal wake and 20 fixed mismatch seeds at each corner; a change of the netlist moves every later mismatch draw, so the seeds of the two columns are different samples. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C).
 
 | Row | Limit | Extracted | Schematic | Worst where (extracted) | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -28,9 +28,9 @@ The extracted column is from the whole sign-off run (`signoff run signoff/papwak
 | idd_on | ≤ 60 uA | 42.6 uA | 42.9 uA | tt | wake | met |
 | idd_off | ≤ 500 nA | 0.85 nA | 0.87 nA | ff 125 C | pdn | met |
 | drift | ≤ 50 ppm/C | 14.2 ppm/C (12.4 at tt, 14.0 at ff) | 11.6 ppm/C | ss | drift | met |
-| loop_stability | ≥ 45° | 57.9° (61.0 at tt, 64.3 at ss) | 64.0° | ff | loop | met |
+| loop_stability | ≥ 45° | 58.0° (61.1 at tt, 64.3 at ss) | 64.0° | ff | loop | met |
 | startup | 0.776 to 0.824 V | 0.7946 V | 0.7940 V | ss | startup | met |
-| vos_cal | ≤ 0.4 mV | 0.666 mV, 50 of 60 seeds within (8 ff, 2 tt seeds out) | 0.436 mV, 58 of 60 within | ff seed 19 | wake | missed (signoff/pending) |
+| vos_cal | ≤ 0.4 mV | 0.635 mV, 52 of 60 seeds within (6 ff, 2 tt seeds out) | 0.436 mV, 58 of 60 within | ff seed 1 | wake | missed (signoff/pending) |
 | vref_mismatch | 0.788 to 0.812 V | 0.7988 V to 0.8103 V, 20 of 20 within | 0.7973 V to 0.8115 V, 20 of 20 within | tt seed 17 | wake | met |
 | psrr | ≥ 40 dB | 54.9 dB (56.7 at ss, 55.9 at ff) | 64.9 dB | tt | psrr | met |
 | core_vref (papwake_core alone) | 0.784 to 0.816 V | 0.7946 V at ss, 0.7961 V at tt (CI of a4ef8a1) | | ss | core | met |
@@ -39,7 +39,7 @@ The extracted column is from the whole sign-off run (`signoff run signoff/papwak
 | flow_violations | 0 | 0 | | sky130hd flow | flow | met |
 | flow setup, hold slack | ≥ 0 ns | 9.28 ns, 0.136 ns | | slow and fast corners | flow | met |
 | drift_stretch | ≤ 15 ppm/C | 12.4 ppm/C | 10.0 ppm/C | tt | drift | met |
-| vos_cal_stretch | ≤ 0.2 mV | 0.666 mV, 41 of 60 seeds above | 0.436 mV, 17 of 60 above | ff seed 19 | wake | missed |
+| vos_cal_stretch | ≤ 0.2 mV | 0.635 mV, 40 of 60 seeds above | 0.436 mV, 17 of 60 above | ff seed 1 | wake | missed |
 | gap_vos_cal (own row) | ≤ 0.4 mV | 0.178 mV at tt, 0.260 mV at ff; at ss code 0 and SAT, no READY | | ss | wake_gap | missed (signoff/pending) |
 | gap_wake_time (own row) | ≤ 20 us | 17.38 us at tt and ff; none at ss | | ss | wake_gap | missed (signoff/pending) |
 | latch_rail_calls (own row) | 0 wrong | 0 of 224 calls in every sample at tt, ss and ff | same | 2 samples of 32 latches a corner | latch_mismatch | met |
@@ -66,7 +66,7 @@ The picture is made from the GDS by `make layout-png` (layout/render.py). The ot
 | VDD | supply | analog supply, 1.62 to 1.98 V |
 | VDD_LOGIC | supply | engine supply, 1.62 to 1.98 V |
 | VSS | ground | |
-| EN | in | wake request, any time |
+| EN | in | wake request; from sleep at every corner, but a re-enable about 1.6 us after a disable fails at ss on the extracted core (signoff/pending, gap_vos_cal) |
 | CLK | in | 4 MHz engine clock |
 | RST_N | in | asynchronous reset, active low |
 | VREF | out | 0.8 V, for a 2 pF load |

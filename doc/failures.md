@@ -81,6 +81,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Re-enable from a part-discharged bias cell.** The wake bench used to start from the operating point with the header on, then the engine's reset turned the header off and EN turned it on again about 1.6 us later: a re-enable after a short disable, not a wake from sleep. A trace of the extracted ss nominal wake in that bench (`signoff sim signoff/papwake.toml wake --corner ss` with the layout key, its deck run by hand with bias nodes written out) shows VDDA down to 0.72 V when the header returns. The bias cell's node A, held by its 0.4 pF CA, is still at 0.48 V while E2 has fallen, so the detector reads A - E2 = 68 mV, above its 0.9 VT threshold, and calls the cell running while its current is starved (PG at 0.8 V). Only when A has discharged (A - E2 negative at 4.5 us) does X rise, slowly, because the detector's tail comes from the starved cell, and the kick comes at 7.5 us, as HOLD rises, with VREF at 0.83 V and GATE at 0.04 V: the search ends at code 0 with SAT. The capacitor CS that should pull X up at a supply rise lifted X by only 0.4 V with the 0.9 V step; the extraction puts 72 fF of wiring on X beside CS (20 fF of it to VSS), and the schematic's re-enable was not traced. In that bench 11 of the 21 extracted ss wakes missed. From sleep (VDD_LOGIC off at the operating point, so the header's pull-up holds it off) the same nominal wake and samples 2, 4, 6 and 8, four of those misses, calibrate to 0.16, 0.36, 0.03, 0.38 and 0.15 mV. benches/wake.sp now starts from sleep, and the re-enable stays as benches/wake_gap.sp with rows of its own (gap_vos_cal, gap_wake_time), whose ss miss is listed in signoff/pending. Attempt 1, not kept: the detector's sense units moved from A to B, so that it reads I2 R1, the cell's current (schematic and layout changed, DRC and LVS clean). With the extracted core at ss it made things worse: the start-up bench reached only 0.540 V, the wake from sleep ended with VREF at 0.398 V, and the re-enable still missed (8.82 mV, wake time 24.0 us); tt and ff passed (`signoff sim signoff/papwake.toml wake_gap startup --corner tt,ss,ff --samples 0` and `wake --corner ss,ff --samples 0`). Not traced further. A discharge of node A while the header is off is the next way to try.
 - **Core bench on the wrong DC state.** The core-alone bench first solved an operating point from nodesets taken at tt. At ss it found a state with VREF at 0.208 V. It now starts the core in a transient with a 2 uA pulse into node A in place of the start-up cell: 0.7946 V at ss.
 - **Phase margin after extraction.** The loop's margin falls from 66.6 deg on the schematic (`signoff sim signoff/papwake.toml loop --corner tt --schematic`) to 61.0, 64.3 and 57.9 deg at tt, ss and ff with the extracted core (whole run of cbc133b). It stays above the 45 deg row and is not mended.
+- **AOUT's long track.** With the extracted core the calibrated residues lean about half an LSB positive, and 10 of 60 seeds missed 0.4 mV (CI of e420458). The ports sat at the channel's left end, so AOUT's track ran 363 um, most of it only to reach its port, beside TRIM5 (86 fF of wiring on AOUT, 14.3 fF of it to TRIM5). The sign-off decks of ff samples 19 and 1, run by hand with capacitors edited out of the extracted netlist: sample 19 ends at code 39 (0.666 mV) as extracted, at 40 (0.236 mV) without the AOUT-TRIM5 capacitor, and at 39 with that capacitor moved to VSS, so AOUT's load, not TRIM5's edges, moves the call (each decision waits on AOUT's integration from the equalised level); sample 1 (code 31, 0.635 mV) moves only with every coupling capacitor removed (code 32, -0.003 mV). Fix, a first attempt at the lean: AOUT's port sits just past its last tap, where the latch joins it, which leaves 62 fF on AOUT (5.5 fF to TRIM5); DRC and LVS pass. In `signoff sim signoff/papwake.toml wake --corner ff` ff samples 19 and 9 come within (0.236 and 0.193 mV) and the other six ff misses stay as they were, so AOUT's load is part of the lean, not all of it. The whole run of this revision has 8 of 60 out (signoff/pending, vos_cal).
 
 ## Latch, shifters, header, start-up
 
@@ -97,7 +98,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 
 ## Benches
 
-- **Whole run over 30 minutes.** With the extracted core the whole sign-off run took 65 minutes (cbc133b) and 54 minutes (the first run of the wake from sleep), against a 30-minute aim; 63 wakes dominate it. Three steps, each checked on the same decks: fewer, longer resistor fingers and KLU in the wake deck (Extracted wake three times slower, above); a 25 ns bound on the wake's step, which took a fifth of the time points off the schematic tt wake (16,613 to 12,901) but none off the extracted ss wake, for the same code, VREF and calibrated offset; and the clock driven onto CLK from its source rather than through a kit buffer. Half the time points sat on clock edges, about 30 at each of 200 edges, with the steps under 0.1 ns that the buffer's edges need; CLK feeds only the engine's input bridge, so the buffer carried nothing to the analog half. That halved the extracted ss wake (13,825 to 7,616 points, 230 s to 126 s alone) with the code, VREF and offset unchanged, and the whole run took 27.4 minutes. Removing the buffer's four transistors also moved every later mismatch draw, so each seed is a new sample after it.
+- **Whole run over 30 minutes.** With the extracted core the whole sign-off run took 65 minutes (cbc133b) and 54 minutes (the first run of the wake from sleep), against a 30-minute aim; 63 wakes dominate it. Three steps, each checked on the same decks: fewer, longer resistor fingers and KLU in the wake deck (Extracted wake three times slower, above); a 25 ns bound on the wake's step, which took a fifth of the time points off the schematic tt wake (16,613 to 12,901) for the same code, VREF and calibrated offset, and left the extracted ss wake and its sample 6 at the same figures (their points were not counted against 5 ns); and the clock driven onto CLK from its source rather than through a kit buffer. Half the time points sat on clock edges, about 30 at each of 200 edges, with the steps under 0.1 ns that the buffer's edges need; CLK feeds only the engine's input bridge, so the buffer carried nothing to the analog half. That halved the extracted ss wake (13,825 to 7,616 points; 230 s of analysis with one other run on the machine, 126 s with eight) with the code, VREF and offset unchanged, and the whole run took 27.4 minutes. Removing the buffer's four transistors also moved every later mismatch draw, so each seed is a new sample after it.
 - **Measure window at the end of the run.** At ff the wake bench stopped with an ngspice measure error, because windows that end exactly at 25 us reach one point past the run's data. The windows now close at 24.99 us.
 - **Wake operating point.** At the operating point the engine's outputs are still 0, so the header is on and the analog half solves as if running (the start that benches/wake_gap.sp keeps; benches/wake.sp now starts from sleep). With the latch's input pair changed, the mismatch draws moved and gmin and source stepping failed at ss sample 14 (0.75/2 pair) and ss sample 10 (0.42/1 pair). A first guess of VDDA at 1.62 V and VREF at 0.8 V (`.nodeset` in benches/wake.sp) lets both converge, to VDDA at 1.617 V as in the other seeds.
 - **Hand runs without the kit's compatibility mode.** A run deck copied out of a sign-off run and simulated without its .spiceinit (ngbehavior=hsa) calibrated ss sample 7 to code 34, where the sign-off run ended at code 0. Hand traces now copy the .spiceinit with the deck.
