@@ -88,7 +88,7 @@ Findings
    * - R10
      - EQ returned N1 to X1 while the latch threshold stood for N1's closed-loop level (18 mV above X1 at ss, 28 mV below at ff); vos_cal median 0.79 mV at ss.
      - high
-     - EQ ties N1 to AOUT (the second stage diode-connected through transmission gates, with dummies), so every bit starts at the level where the second stage balances M12. M11 is lvt 8/2, which keeps N1 near X1T, the first stage's own balance point, and the tail carries twice the bias unit's current, so gm1 undoes the gap between AOUT's diode level and GATE within the two integrate clocks. The alternatives that were run are in doc/failures.md (standard M11 at 8/2, 16/1, 8/1 and 24/2).
+     - EQ ties N1 to AOUT (the second stage diode-connected through transmission gates, with dummies), so every bit starts at the level where the second stage balances M12. M11 is lvt 8/2, which keeps N1 near X1T, the first stage's own balance point, and the tail carries twice the bias unit's current, so gm1 undoes the gap between AOUT's diode level and GATE within the two integrate clocks. The alternatives that were run are in doc/failures.md (standard M11 at 8/2, 16/1, 8/1 and 24/2). The latch now compares AOUT with REFS, AOUT's level at the end of each EQ, instead of GATE (Latch reference, below); the figures in the next column are from before that change.
      - ``signoff sim signoff/papwake.toml threshold --corner C``: decision threshold referred to the input 43 uV (tt), 152 uV (ss), 53 uV (ff), and at tt 153 uV at −40 C, 47 uV at 125 C, 179 uV at 1.62 V and 44 uV at 1.98 V (``--at``). The plan's 20 uV budget is not met: the threshold grows where GATE sits low (cold, low supply), because AOUT's diode level is then further above GATE. ``signoff sim signoff/papwake.toml wake --corner tt,ss,ff`` (20 seeds each): vos_cal at most 0.311 mV (tt), 0.342 mV (ss), 0.356 mV (ff), all 60 within 0.4 mV; without mismatch 0.180, 0.163 and 0.266 mV. A wake whose first bit rails the first stage (wake_offset, tt, 120 nA drawn from F1): first-bit swing of N1 455 mV, raw 2.98 mV, calibrated 0.118 mV.
    * - R11
      - The trim step copied the core current, which carries the raw offset's error during the search (tt seeds 6 and 10 ended at 1.30 and 0.81 mV).
@@ -276,7 +276,7 @@ The extracted core first failed the calibration at ss over the mismatch seeds. T
 Latch at the level of GATE
 --------------------------
 
-The latch compares AOUT with GATE, and GATE sits 1.35 to 1.40 V below VDDA at ss, 1.22 to 1.27 V at tt and 1.05 to 1.09 V at ff (``gate_at_hold`` of every wake in the CI run of a4ef8a1). The latch bench (benches/latch.sp) holds INN at 0.45 V, 0.9 V and 0.53 V below VDDA, so it never reached GATE's level at ss.
+The latch compared AOUT with GATE until its reference became REFS (Latch reference, below), and GATE sits 1.35 to 1.40 V below VDDA at ss, 1.22 to 1.27 V at tt and 1.05 to 1.09 V at ff (``gate_at_hold`` of every wake in the CI run of a4ef8a1). The latch bench (benches/latch.sp) holds INN at 0.45 V, 0.9 V and 0.53 V below VDDA, so it never reached GATE's level at ss.
 
 - Case: ss sample 7 of the wake, run from its sign-off deck with the latch's nodes written out. The call at code 32 is right (AOUT at 1.59 V); at code 16 AOUT is at 0 V and GATE at 0.26 V, and the latch still calls AOUT higher, as at every later code: code 0 and SAT. Both 1.5/0.35 lvt input devices were in triode and passed the same current, so the cross-coupled pairs' mismatch decided.
 - The latch alone at ss, −40 C and 1.62 V with INN at 0.22 V, one mismatch draw a run (a script outside the project that wrote and ran one deck a seed): with the 1.5/0.35 pair 6 of 60 draws called INP at 0 V high. With 0.75/2 and with 0.42/1 none of 30 did, and every call 100 mV off INN was right; 50 mV calls failed in 3 (0.75/2) and 5 (0.42/1) of 30. At tt (INN 0.53 V) and ff (0.93 V) both gave Q right within 40 ns in 12 draws. Shorter pairs (1.5/1, 1/1) and a shared tail left errors at 100 mV or at the rails, and weaker shared tails brought the rail errors back.
@@ -284,6 +284,49 @@ The latch compares AOUT with GATE, and GATE sits 1.35 to 1.40 V below VDDA at ss
 - Fix: M3 and M4 are 0.42/1. ``wake --corner ss``: 20 of 20 seeds within 0.4 mV, worst 0.260 mV (sample 3; sample 10 first failed its operating point, see doc/failures.md, and its deck run by hand with the bench's new first guess gave 0.113 mV); ``wake --corner tt``: 20 of 20, worst 0.368 mV (sample 2, as before the change); ``wake --corner ff``: 18 of 20, samples 2 and 19 at 0.436 and 0.404 mV as before the change (signoff/pending, vos_cal).
 - Gate: benches/latch_mismatch.sp, with rows latch_rail_calls and latch_step_calls in signoff/papwake.toml (two mismatch samples of 32 latches at each corner, INN at 1.42 V and 1.02 V below VDDA; ``signoff sim signoff/papwake.toml latch_mismatch --corner tt,ss,ff``). Rail calls: 0 wrong of 224 in every sample. 100 mV calls: 0 at ss, 2 of 128 at tt and 4 and 2 at ff, all at the lower level, which lies below GATE's range at tt and ff; signoff/pending lists them.
 - Threshold at tt (``signoff sim signoff/papwake.toml threshold --corner tt``, whose 10-minute patience ran out with other runs sharing the machine, so its deck was run by hand): 190.8 uV with 0.42/1 and 207.7 uV with 0.75/2. The same deck with the 1.5/0.35 pair reads 195.1 uV, so the latch's pair is not what moved the threshold from the 43 uV read on an earlier revision; that move is not traced yet (signoff/pending, threshold_budget).
+
+Latch reference
+---------------
+
+With the extracted core the calibrated offsets leaned about half an LSB positive, and 8 of 60 seeds missed 0.4 mV in the whole run of 4615293. EQ leaves AOUT at the second stage's diode level, 0.5 to 0.6 V above GATE, and the latch compared AOUT with GATE, so every call waited on AOUT to come down across that gap. AOUT lags N1, the more so with its wiring.
+
+- Case: tt sample 18 of the extracted wake, its sign-off deck run by hand with the amplifier's nodes written out. At code 34, where the closed loop gives +0.06 mV, N1 ends the bit 3.6 mV above its closed-loop level, but AOUT is still 58 mV above GATE at the strobe. The latch calls the code too high, and the search ends at code 33 and 0.454 mV.
+- Fix: papwake_refsample samples AOUT on 50 fF (REFS) during each EQ clock, and the latch compares AOUT with REFS, so each call asks which way AOUT has moved since EQ (doc/plan_changes.md, section 1). The remaining threshold is (N1_eq − N1_cl)/A1, where N1's diode level sits about 6 mV below its closed-loop level.
+- Threshold referred to the input on the extracted core without mismatch: −41 uV at tt, −80 uV at ss and +12 uV at ff, each within 3 uV. With the latch on GATE the threshold read 43 to 191 uV on the schematic core, and the extracted calibration leaned about +0.25 mV. A script outside the project ran the threshold bench's circuit (benches/threshold.sp, judged bit 3 at code 32) at eight fixed currents into F1 at a time, in three rounds from ±30 nA, and took the half LSB from the closed-loop taps at codes 32 and 33; the bench itself reads the half unit's current from a device of the schematic, which the extracted netlist does not name, so it cannot run on the extracted core (signoff/pending, threshold_budget). The first version of the switch (standard 0.42/0.15 devices, 100 fF) read −45, −91 and −10 uV within 16 uV the same way.
+- Whole run of this revision (``signoff run signoff/papwake.toml``, 29.2 min): vos_cal at most 0.316 mV (ss sample 15), all 60 seeds within 0.4 mV, 16 above the 0.2 mV stretch; signed means −0.09, −0.13 and +0.01 mV at tt, ss and ff. The re-enable of benches/wake_gap.sp now calibrates at ss too (0.160 mV, 17.38 us), because the search's calls no longer depend on GATE, which still falls at 129 mV/us as HOLD rises there (signoff/pending, bias_reenable_kick). Every other row holds as before: drift 10.6, 12.9 and 11.2 ppm/C, PSRR 55.0 to 56.7 dB, phase margin 58.0 to 64.3 degrees.
+
+The change was reviewed as the plan was: a review that had only the specification, the plan and doc/plan_changes.md worked cases through it by hand and reported five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 56
+
+   * - Id
+     - Failing case
+     - Severity
+     - Response and run
+   * - G1
+     - In LEAVE's second clock S_hold closes as HOLD falls, which opens the HOLD-gated half of N1's diode tie, while Cc stays parked until the third clock. For 250 ns N1 has only its own capacitance, and the loop through the core has no compensation. A 12 mV raw offset at ss, worked by hand with a two-node model, rings GATE by 60 to 180 mV.
+     - high
+     - The sequence is the one before the change; REFS does not alter it. The dip is real: VREF's lowest point after leaving (``vref_low_v`` of the wake bench) is 0.708, 0.698 and 0.755 V in the nominal wakes at tt, ss and ff, and 0.611 V at worst over the seeds (ss sample 19), against 0.616 V before the change. VREF is back in its 0.5 % band by 17.38 us in every wake. The suggested order, Cc back on N1 as HOLD falls, is not tried (signoff/pending, leave_dip).
+   * - G2
+     - The thresholds (−45 uV at tt, −91 uV at ss, from the first version of the switch) exceed the plan's 20 uV budget, so the worst-case offset budget at ss (0.411 mV) and the VREF budget at tt (12.1 mV) no longer close by hand, and about a fifth of seeds would miss the 0.2 mV stretch.
+     - medium
+     - The thresholds were measured again with the final switch and latch (above). Every seed of the whole run is within 0.4 mV, and 16 of 60 miss the 0.2 mV stretch. The half unit is not resized; the budget stays open (signoff/pending, threshold_budget).
+   * - G3
+     - REFS is still on AOUT when S_hold closes in LEAVE, so its 50 fF adds to the charge that AOUT brings to GATE (about 8 mV on GATE at ss).
+     - low
+     - Seen in the nominal wakes: the lowest VREF after leaving fell from 0.749, 0.738 and 0.759 V (tt, ss, ff, before the change) to 0.708, 0.698 and 0.755 V. The settle phase absorbs it. Not changed; a switch that opens with HOLD would remove it (signoff/pending, leave_dip).
+   * - G4
+     - The latch's kickback reaches REFS (50 fF) and AOUT (its wiring) unequally, about 6 uV at the input by hand.
+     - low
+     - It is part of the measured threshold. Not changed.
+   * - G5
+     - The dummies on X1 cancel the EQ switches' charge on N1 only if they switch in phase with them, because the mirror inverts it.
+     - low
+     - They do: MEQD and MEQDP take EQ and EQ_B, the same gates as MEQN and MEQNP, at about half their width (xschem/papwake_amp.sch). Not changed.
+
+The review also asked that the latch's input pair be lvt, since REFS gives it a VSG of only 0.48 to 0.86 V, and that the trim replica's tail follow the doubled first-stage tail. Both hold. The pair is now lvt 1/1, because the 0.42/1 pair took 45 to 53 ns at ss with AOUT at VDDA (doc/failures.md, Latch slow at its new reference).
 
 Corrections
 -----------

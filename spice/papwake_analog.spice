@@ -27,7 +27,11 @@ xls_trim5  VDD_LOGIC VDDA VSS TRIM5_L  TRIM5  papwake_lvlshift
 xcore VDDA VSS VREF GATE MIRROR AOUT A HOLD SHORT PARK EQ
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 papwake_core
 xstartup VDDA VSS VREF A HOLD papwake_startup
-xlatch VDDA VSS AOUT GATE STROBE DECISION papwake_latch
+* The latch compares AOUT with its own level at the end of the bit's EQ
+* (papwake_refsample), so each call asks which way the first stage has moved
+* AOUT since EQ, not whether AOUT has yet come down to GATE.
+xrefs VDDA VSS AOUT EQ REFS papwake_refsample
+xlatch VDDA VSS AOUT REFS STROBE DECISION papwake_latch
 
 * DECISION BACK TO THE LOGIC
 xls_cmp VDDA VDD_LOGIC VSS DECISION CMP papwake_lvlshift

@@ -25,25 +25,22 @@ T {drives the six clocked gates;
 L 0.25 keeps the pfet leakage in pA
 while CLK is high at ff 125 C} 60 -650 0 0 0.2 0.2 {}
 T {INPUT PAIR AND SPLIT TAIL} 360 -820 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=M3 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=M3 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -730 0 0 {name=l9 lab=VDDA}
 C {lab_pin.sym} 380 -700 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 420 -670 0 0 {name=l11 lab=DP}
 C {lab_pin.sym} 420 -700 0 0 {name=l12 lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -700 0 0 {name=M4 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -700 0 0 {name=M4 W=1 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 -730 0 0 {name=l13 lab=VDDA}
 C {lab_pin.sym} 680 -700 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 720 -670 0 0 {name=l15 lab=DN}
 C {lab_pin.sym} 720 -700 0 0 {name=l16 lab=VDDA}
-T {lvt 0.42/1: INN is GATE, 1.05 to 1.4 V below VDDA.
-A 1.5/0.35 pair ran in triode there, so the
-cross-coupled pairs' mismatch decided, and at
-ss -40 C 6 of 60 samples called AOUT at 0 V
-above GATE at 0.22 V. Weak and long, the pair
-stays in saturation and sets the current: no
-wrong rail or 100 mV call in 30, Q in 40 ns.
-0.75/2 did as well, but the threshold at the
-amplifier input read 208 uV at tt, 191 with this.} 760 -740 0 0 0.2 0.2 {}
+T {lvt 1/1: INN is REFS, 0.48 to 0.86 V below VDDA. At ss,
+with AOUT at VDDA and INN 0.77 V below it, 0.42/1 took 45 to
+53 ns and 1/1 takes 12 ns. Long, so that it stays in saturation
+and sets the current: when INN was GATE, 1.4 V below VDDA at
+ss, a 1.5/0.35 pair ran in triode and the cross-coupled pairs'
+mismatch decided.} 760 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -580 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -610 0 0 {name=l17 lab=DP}
 C {lab_pin.sym} 380 -580 0 0 {name=l18 lab=CLKB}

@@ -1,6 +1,6 @@
 # Papwake
 
-Papwake is a duty-cycled 0.8 V bandgap reference in SKY130 for the power-management island of an accelerator. It is switched off between bursts, and an enable from sleep brings VREF back, with the error amplifier's offset calibrated, within 20 us (a quick re-enable is not yet met at ss; see Use). The core is a Banba cell on sky130_fd_pr__pnp_05v5 (Q2 of eight units) with a VT·ln(T/T0) curvature branch through two matched R5 resistors. A two-stage Miller amplifier holds the taps equal, and a 6-bit current trim in its first-stage load cancels its offset. A StrongARM latch and a successive-approximation engine in SystemVerilog run that calibration on every wake.
+Papwake is a duty-cycled 0.8 V bandgap reference in SKY130 for the power-management island of an accelerator. It is switched off between bursts, and an enable from sleep brings VREF back, with the error amplifier's offset calibrated, within 20 us, as does a re-enable about 1.6 us after a disable. The core is a Banba cell on sky130_fd_pr__pnp_05v5 (Q2 of eight units) with a VT·ln(T/T0) curvature branch through two matched R5 resistors. A two-stage Miller amplifier holds the taps equal, and a 6-bit current trim in its first-stage load cancels its offset. A StrongARM latch and a successive-approximation engine in SystemVerilog run that calibration on every wake.
 
 ```
  VDD ──► papwake_header ──► VDDA ──┬──► papwake_startup ── kick into node A
@@ -8,44 +8,44 @@ Papwake is a duty-cycled 0.8 V bandgap reference in SKY130 for the power-managem
             │ EN_B (shifter on VDD)└──► papwake_core ─────────────────► VREF (2 pF)
             │                           mirrors, PNP array, resistors,
             │                           amplifier, trim DAC, switches
-            │                              ▲                    │ AOUT, GATE
+            │                              ▲                    │ AOUT
             │   hold short park eq strobe  │                    ▼
-            │   trim[5:0] ─── 11 shifters ─┘              papwake_latch
-            │                                                   │
- EN, CLK ──► papwake_cal (RTL on VDD_LOGIC) ◄──── shifter ──────┘
+            │   trim[5:0] ─── 11 shifters ─┘   papwake_refsample ─► papwake_latch
+            │                                  (AOUT at EQ's end)         │
+ EN, CLK ──► papwake_cal (RTL on VDD_LOGIC) ◄──── shifter ────────────────┘
  RST_N       └──► READY, SAT
 ```
 
 ## Results
 
-The extracted column is from the whole sign-off run (`signoff run signoff/papwake.toml`) of the revision that moved AOUT's port to the end of its track: papwake_core simulated from its capacitance-only extraction, the latch, start-up, header and shifters from their schematics. It took 31.2 minutes on 8 cores; the same run of e420458, the revision before, took 27.4 minutes, with even the latch benches, which do not hold the core, 11 % faster, so the machine's speed varies between runs. CI prints the time and figures of its own run. The schematic column is from CI of dc1dd03, which simulated papwake_core's schematic and whose wake bench started from a re-enable about 1.6 us after a disable (the start that benches/wake_gap.sp keeps). `wake` runs the nominal wake and 20 fixed mismatch seeds at each corner; a change of the netlist moves every later mismatch draw, so the seeds of the two columns are different samples. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C).
+The extracted column is from the whole sign-off run (`signoff run signoff/papwake.toml`) of the revision that compares AOUT with REFS in the latch: papwake_core simulated from its capacitance-only extraction, the latch, its reference sample, start-up, header and shifters from their schematics. It took 29.2 minutes on 8 cores; earlier whole runs took 27.4 and 31.2 minutes, with even the latch benches, which do not hold the core, 11 % apart, so the machine's speed varies between runs. CI prints the time and figures of its own run. The schematic column is from CI of dc1dd03, which simulated papwake_core's schematic with the latch on GATE, and whose wake bench started from a re-enable about 1.6 us after a disable (the start that benches/wake_gap.sp keeps). `wake` runs the nominal wake and 20 fixed mismatch seeds at each corner; a change of the netlist moves every later mismatch draw, so the seeds of the two columns are different samples. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C).
 
 | Row | Limit | Extracted | Schematic | Worst where (extracted) | Bench | Status |
 |---|---|---|---|---|---|---|
-| function_typ, VREF | 0.792 to 0.808 V | 0.8041 V | 0.8039 V | tt | wake | met |
-| function_corners, VREF | 0.784 to 0.816 V | 0.8025 V to 0.8046 V | 0.8026 V to 0.8042 V | ff | wake | met |
+| function_typ, VREF | 0.792 to 0.808 V | 0.7962 V | 0.8039 V | tt | wake | met |
+| function_corners, VREF | 0.784 to 0.816 V | 0.7946 V to 0.8046 V | 0.8026 V to 0.8042 V | ss | wake | met |
 | wake_time | ≤ 20 us | 17.38 us | 17.38 us | every corner | wake | met |
-| idd_on | ≤ 60 uA | 42.6 uA | 42.9 uA | tt | wake | met |
+| idd_on | ≤ 60 uA | 42.4 uA | 42.9 uA | tt | wake | met |
 | idd_off | ≤ 500 nA | 0.85 nA | 0.87 nA | ff 125 C | pdn | met |
-| drift | ≤ 50 ppm/C | 14.2 ppm/C (12.4 at tt, 14.0 at ff) | 11.6 ppm/C | ss | drift | met |
+| drift | ≤ 50 ppm/C | 12.9 ppm/C (10.6 at tt, 11.2 at ff) | 11.6 ppm/C | ss | drift | met |
 | loop_stability | ≥ 45° | 58.0° (61.1 at tt, 64.3 at ss) | 64.0° | ff | loop | met |
 | startup | 0.776 to 0.824 V | 0.7946 V | 0.7940 V | ss | startup | met |
-| vos_cal | ≤ 0.4 mV | 0.635 mV, 52 of 60 seeds within (6 ff, 2 tt seeds out) | 0.436 mV, 58 of 60 within | ff seed 1 | wake | missed (signoff/pending) |
-| vref_mismatch | 0.788 to 0.812 V | 0.7988 V to 0.8103 V, 20 of 20 within | 0.7973 V to 0.8115 V, 20 of 20 within | tt seed 17 | wake | met |
-| psrr | ≥ 40 dB | 54.9 dB (56.7 at ss, 55.9 at ff) | 64.9 dB | tt | psrr | met |
+| vos_cal | ≤ 0.4 mV | 0.316 mV, 60 of 60 seeds within | 0.436 mV, 58 of 60 within | ss seed 15 | wake | met |
+| vref_mismatch | 0.788 to 0.812 V | 0.7943 V to 0.8058 V, 20 of 20 within | 0.7973 V to 0.8115 V, 20 of 20 within | tt seed 19 | wake | met |
+| psrr | ≥ 40 dB | 55.0 dB (56.7 at ss, 55.9 at ff) | 64.9 dB | tt | psrr | met |
 | core_vref (papwake_core alone) | 0.784 to 0.816 V | 0.7946 V at ss, 0.7961 V at tt (CI of a4ef8a1) | | ss | core | met |
 | model_agreement | ≤ 1.5 mV | no model yet | | | | open |
 | logic_bench, logic_reset | 0 | 0, 0 | | Icarus | logic | met |
 | flow_violations | 0 | 0 | | sky130hd flow | flow | met |
 | flow setup, hold slack | ≥ 0 ns | 9.28 ns, 0.136 ns | | slow and fast corners | flow | met |
-| drift_stretch | ≤ 15 ppm/C | 12.4 ppm/C | 10.0 ppm/C | tt | drift | met |
-| vos_cal_stretch | ≤ 0.2 mV | 0.635 mV, 40 of 60 seeds above | 0.436 mV, 17 of 60 above | ff seed 1 | wake | missed |
-| gap_vos_cal (own row) | ≤ 0.4 mV | 0.178 mV at tt, 0.260 mV at ff; at ss code 0 and SAT, no READY | | ss | wake_gap | missed (signoff/pending) |
-| gap_wake_time (own row) | ≤ 20 us | 17.38 us at tt and ff; none at ss | | ss | wake_gap | missed (signoff/pending) |
-| latch_rail_calls (own row) | 0 wrong | 0 of 224 calls in every sample at tt, ss and ff | same | 2 samples of 32 latches a corner | latch_mismatch | met |
-| latch_step_calls (own row) | 0 wrong | 0 at ss; 2 of 128 in a tt sample, 4 and 2 at ff, all at INN 1.42 V below VDDA, below GATE's range at tt and ff | same | tt, ff | latch_mismatch | missed (signoff/pending) |
+| drift_stretch | ≤ 15 ppm/C | 10.6 ppm/C | 10.0 ppm/C | tt | drift | met |
+| vos_cal_stretch | ≤ 0.2 mV | 0.316 mV, 16 of 60 seeds above | 0.436 mV, 17 of 60 above | ss seed 15 | wake | missed |
+| gap_vos_cal (own row) | ≤ 0.4 mV | 0.205 mV at tt, 0.160 mV at ss, 0.260 mV at ff | | ff | wake_gap | met |
+| gap_wake_time (own row) | ≤ 20 us | 17.38 us | | every corner | wake_gap | met |
+| latch_rail_calls (own row) | 0 wrong | 0 of 224 calls in every sample at tt, ss and ff | | 2 samples of 32 latches a corner | latch_mismatch | met |
+| latch_step_calls (own row) | 0 wrong | 0 of 128 calls in every sample at tt, ss and ff | | 2 samples of 32 latches a corner | latch_mismatch | met |
 
-The latch rows judge the latch's schematic in both columns. The extracted calibration leans about half an LSB positive, and signoff/pending gives what the extracted netlist shows of its cause.
+The latch rows judge the latch's schematic, with INN 0.1 V either side of a replica of REFS; the schematic column's latch compared AOUT with GATE, so its latch rows are left blank. The calibrated offsets of the extracted core lean slightly negative (signed mean −0.09, −0.13 and +0.01 mV at tt, ss and ff), which the decision threshold in doc/design_review.rst (Latch reference) accounts for.
 
 At crossings of the ranges outside CI (benches/crossings.toml: process against temperature and supply, VDD against VDD_LOGIC, passives against transistors) the wake, startup, psrr and loop rows hold as well; doc/design_review.rst gives the figures and the command.
 
@@ -57,7 +57,7 @@ papwake_core, the cell that holds the mirrors, the PNP array, the resistors, the
 
 ![papwake_core](doc/papwake_core_layout.png)
 
-The picture is made from the GDS by `make layout-png` (layout/render.py). The other cells (start-up, latch, header, shifters) are simulated from their schematics.
+The picture is made from the GDS by `make layout-png` (layout/render.py). The other cells (start-up, latch and its reference sample, header, shifters) are simulated from their schematics.
 
 ## Use
 
@@ -66,7 +66,7 @@ The picture is made from the GDS by `make layout-png` (layout/render.py). The ot
 | VDD | supply | analog supply, 1.62 to 1.98 V |
 | VDD_LOGIC | supply | engine supply, 1.62 to 1.98 V |
 | VSS | ground | |
-| EN | in | wake request; from sleep at every corner, but a re-enable about 1.6 us after a disable fails at ss on the extracted core (signoff/pending, gap_vos_cal) |
+| EN | in | wake request, from sleep or about 1.6 us after a disable (wake and wake_gap benches at tt, ss and ff) |
 | CLK | in | 4 MHz engine clock |
 | RST_N | in | asynchronous reset, active low |
 | VREF | out | 0.8 V, for a 2 pF load |
@@ -91,7 +91,7 @@ The OpenROAD flow's own `make lvs` fails as installed; the project's `make lvs` 
 
 | Path | Contents |
 |---|---|
-| xschem/ | leaf cells (core, bias, amplifier, trim, latch, start-up, header, shifter); papwake_core_gen.py, papwake_bias_gen.py and gen_trim.py type out the core's unit arrays, the bias cell and the trim DAC |
+| xschem/ | leaf cells (core, bias, amplifier, trim, latch, latch reference sample, start-up, header, shifter); papwake_core_gen.py, papwake_bias_gen.py and gen_trim.py type out the core's unit arrays, the bias cell and the trim DAC |
 | spice/ | the hand-written top level and the engine's d_cosim wrapper |
 | rtl/ | papwake_cal, the calibration engine |
 | benches/ | ngspice decks, the drift command and the logic benches |
