@@ -10,8 +10,8 @@ C {ipin.sym} -300 -350 0 0 {name=p3 lab=AOUT}
 C {ipin.sym} -300 -320 0 0 {name=p4 lab=EQ}
 C {opin.sym} -300 -290 0 0 {name=p5 lab=REFS}
 T {AOUT's level at the end of each EQ, for the latch to compare AOUT with.
-GATE lies 0.5 to 0.6 V below it, and AOUT lagging on its way down to GATE
-gave a decision threshold of 0.2 to 0.4 mV at the amplifier input.} -300 -520 0 0 0.2 0.2 {}
+GATE lies 0.5 to 0.6 V below it. Against GATE, AOUT lagging on its way down
+left the calibrated offsets of the extracted core about 0.25 mV high.} -300 -520 0 0 0.2 0.2 {}
 T {EQ_B FOR THE SWITCH} -40 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M1 W=0.84 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=VDDA}
@@ -37,11 +37,11 @@ C {lab_pin.sym} 380 -300 0 0 {name=l14 lab=EQ_B}
 C {lab_pin.sym} 420 -270 0 0 {name=l15 lab=REFS}
 C {lab_pin.sym} 420 -300 0 0 {name=l16 lab=VDDA}
 T {lvt nfet: AOUT's EQ level is 0.76 V at ss, 1.62 V and -40 C, where a
-standard pair is near 1 Mohm. With it the pair is 13 kohm there and at most
-0.5 Mohm (26 ns on CS) up to 0.9 V.} 460 -180 0 0 0.2 0.2 {}
+standard 1 um pair is 77 kohm and near 1 Mohm at 0.85 V. With it the pair is
+13 kohm there and at most 0.5 Mohm (26 ns on C1) up to 0.9 V.} 460 -180 0 0 0.2 0.2 {}
 T {Standard pfet, 0.35 long: an lvt one leaks 0.1 uA off at ff 125 C,
-and CS then followed AOUT within 0.2 us.} 460 -330 0 0 0.2 0.2 {}
-T {HOLD} 760 -420 0 0 0.3 0.3 {}
+and REFS then followed AOUT within 0.2 us.} 460 -330 0 0 0.2 0.2 {}
+T {SAMPLE CAPACITOR} 760 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 -230 0 0 {name=C1 W=5 L=5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 -260 0 0 {name=l17 lab=REFS}
 C {lab_pin.sym} 800 -200 0 0 {name=l18 lab=VDDA}

@@ -10,7 +10,7 @@ The plan offered three ways to make EQ's level equal the level the latch thresho
 - During the same EQ clock a switch (papwake_refsample: an lvt nfet beside a standard pfet) ties AOUT to REFS, a 50 fF capacitor to VDDA. When EQ opens, both switches open together: REFS holds AOUT's diode level, and the first stage integrates its input (offset + trim, inputs shorted) on N1 for two clocks. The latch then compares AOUT with REFS, so each call asks which way AOUT has moved since EQ.
 - The latch first compared AOUT with the held GATE. AOUT's diode level is not GATE: it sits 0.5 to 0.6 V above GATE at tt, ss and ff (GATE is 0.24 V at ss -40 C 1.62 V, 0.54 V at tt, 0.90 V at ff 125 C 1.98 V; AOUT's diode level 0.76, 1.11 and 1.50 V). The integrate clocks had to carry AOUT down across that gap, and AOUT, a high-impedance node with its wiring, lags N1, so the decision threshold referred to the input was 43 to 190 uV on the schematic core and larger on the extracted one, where the calibrated offsets leaned half an LSB positive and 8 of 60 seeds missed 0.4 mV.
 - With REFS the remaining threshold is (N1_eq - N1_cl)/A1: N1's diode level sits gap/A2 (about 6 mV) below its closed-loop level, where the first stage's finite output resistance gives it a small current at zero input. M11 stays lvt 8/2 so that N1 stays near the first stage's own balance point X1T at every corner, and the first-stage tail carries twice the bias unit's current.
-- REFS lies 0.48 V (ff, 1.98 V, 125 C) to 0.86 V (ss, 1.62 V, -40 C) below VDDA, so the latch's PMOS input pair sees that range instead of GATE's 1.05 to 1.40 V. Charge-sharing of REFS onto AOUT at the start of each EQ is absorbed by the diode-connected second stage within the clock; during LEAVE, EQ is on while S_hold closes, so CS adds 50 fF to the charge that AOUT brings to GATE.
+- REFS lies 0.48 V (ff, 1.98 V, 125 C) to 0.86 V (ss, 1.62 V, -40 C) below VDDA, so the latch's PMOS input pair sees that range instead of GATE's 1.05 to 1.40 V. Charge-sharing of REFS onto AOUT at the start of each EQ is absorbed by the diode-connected second stage within the clock; during LEAVE, EQ is on while S_hold closes, so REFS's capacitor adds 50 fF to the charge that AOUT brings to GATE.
 - Threshold referred to the input on the extracted core, without mismatch: -41 uV at tt, -80 uV at ss and +12 uV at ff, each within 3 uV (the stimulus step). With the latch on GATE the calibrated offsets of the extracted core leaned about +0.25 mV. The tt and ss figures are over the plan's 20 uV budget, and they are negative, as (N1_eq - N1_cl)/A1 predicts.
 
 ## 2. The power phase (R18)
