@@ -18,7 +18,7 @@ Papwake is a duty-cycled 0.8 V bandgap reference in SKY130 for the power-managem
 
 ## Results
 
-The extracted column is from the whole sign-off run (`signoff run signoff/papwake.toml`) of the revision that compares AOUT with REFS in the latch: papwake_core simulated from its capacitance-only extraction, the latch, its reference sample, start-up, header and shifters from their schematics. It took 29.2 minutes on 8 cores; earlier whole runs took 27.4 and 31.2 minutes, with even the latch benches, which do not hold the core, 11 % apart, so the machine's speed varies between runs. CI prints the time and figures of its own run. The schematic column is from CI of dc1dd03, which simulated papwake_core's schematic with the latch on GATE, and whose wake bench started from a re-enable about 1.6 us after a disable (the start that benches/wake_gap.sp keeps). `wake` runs the nominal wake and 20 fixed mismatch seeds at each corner; a change of the netlist moves every later mismatch draw, so the seeds of the two columns are different samples. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C).
+The extracted column is from the whole sign-off run (`signoff run signoff/papwake.toml`) of the circuits and benches committed as aaff9c4, whose latch compares AOUT with REFS, and CI of 73bd07f printed the same figures: papwake_core simulated from its capacitance-only extraction, the latch, its reference sample, start-up, header and shifters from their schematics. It took 29.2 minutes on 8 cores; earlier whole runs took 27.4 and 31.2 minutes, with even the latch benches, which do not hold the core, 11 % apart, so the machine's speed varies between runs. CI prints the time and figures of its own run. The schematic column is from CI of dc1dd03, which simulated papwake_core's schematic with the latch on GATE, and whose wake bench started from a re-enable about 1.6 us after a disable (the start that benches/wake_gap.sp keeps). `wake` runs the nominal wake and 20 fixed mismatch seeds at each corner; a change of the netlist moves every later mismatch draw, so the seeds of the two columns are different samples. Corners are tt (1.8 V, 27 C), ss (1.62 V, −40 C) and ff (1.98 V, 125 C).
 
 | Row | Limit | Extracted | Schematic | Worst where (extracted) | Bench | Status |
 |---|---|---|---|---|---|---|

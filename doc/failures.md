@@ -82,7 +82,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Core bench on the wrong DC state.** The core-alone bench first solved an operating point from nodesets taken at tt. At ss it found a state with VREF at 0.208 V. It now starts the core in a transient with a 2 uA pulse into node A in place of the start-up cell: 0.7946 V at ss.
 - **Phase margin after extraction.** The loop's margin falls from 66.6 deg on the schematic (`signoff sim signoff/papwake.toml loop --corner tt --schematic`) to 61.0, 64.3 and 57.9 deg at tt, ss and ff with the extracted core (whole run of cbc133b). It stays above the 45 deg row and is not mended.
 - **AOUT's long track.** With the extracted core the calibrated residues lean about half an LSB positive, and 10 of 60 seeds missed 0.4 mV (CI of e420458). The ports sat at the channel's left end, so AOUT's track ran 363 um, most of it only to reach its port, beside TRIM5 (86 fF of wiring on AOUT, 14.3 fF of it to TRIM5). The sign-off decks of ff samples 19 and 1, run by hand with capacitors edited out of the extracted netlist: sample 19 ends at code 39 (0.666 mV) as extracted, at 40 (0.236 mV) without the AOUT-TRIM5 capacitor, and at 39 with that capacitor moved to VSS, so AOUT's load, not TRIM5's edges, moves the call (each decision waits on AOUT's integration from the equalised level); sample 1 (code 31, 0.635 mV) moves only with every coupling capacitor removed (code 32, -0.003 mV). Fix, a first attempt at the lean: AOUT's port sits just past its last tap, where the latch joins it, which leaves 62 fF on AOUT (5.5 fF to TRIM5); DRC and LVS pass. In `signoff sim signoff/papwake.toml wake --corner ff` ff samples 19 and 9 come within (0.236 and 0.193 mV) and the other six ff misses stay as they were, so AOUT's load is part of the lean, not all of it. The whole run of this revision has 8 of 60 out (signoff/pending, vos_cal).
-- **Latch referred to GATE.** Attempt 2 at the lean, which mended it. The latch compared AOUT with GATE, but EQ leaves AOUT at the second stage's diode level, 0.5 to 0.6 V above GATE (1.11 against 0.54 V at tt, 0.76 against 0.24 V at ss, 1.50 against 0.90 V at ff), and AOUT, a high-impedance node with its wiring, lags N1 on its way down. A trace of tt sample 18 of the extracted wake (its sign-off deck run by hand with the amplifier's nodes written out) shows it: at code 34, where the closed loop gives +0.06 mV, N1 ended the bit 3.6 mV above its closed-loop level, yet AOUT was still 58 mV above GATE, so the latch called the code too high and the search ended at code 33 and 0.454 mV. The latch now compares AOUT with REFS, AOUT's level sampled on 50 fF at the end of each EQ (xschem/papwake_refsample.sch), so each call asks which way AOUT has moved since EQ. The same decks by hand with a first version of the sample switch: tt sample 18 went to 0.062 mV, tt sample 17 from 0.402 to 0.003 mV, ff samples 1 to 4 from 0.635, 0.423, 0.504 and 0.434 mV to 0.003, 0.087, 0.032 and 0.077 mV. Two slips on the way, both caught in a whole run: an lvt pfet in the switch leaks 0.1 uA while off at ff 125 C, so REFS followed AOUT within 0.2 us and the ff nominal wake and samples 1 and 3 ended at code 63 (19.9, 23.7 and 13.6 mV); the switch's pfet is now standard and 0.35 long, and the same three decks by hand end at 0.260, 0.003 and 0.032 mV. And drift.py's cell list lacked the new cell, so its ngspice stopped on an unknown subcircuit.
+- **Latch referred to GATE.** Attempt 2 at the lean, which mended it. The latch compared AOUT with GATE, but EQ leaves AOUT at the second stage's diode level, 0.5 to 0.6 V above GATE (1.11 against 0.54 V at tt, 0.76 against 0.24 V at ss, 1.50 against 0.90 V at ff), and AOUT, a high-impedance node with its wiring, lags N1 on its way down. A trace of tt sample 18 of the extracted wake (its sign-off deck run by hand with the amplifier's nodes written out) shows it: at code 34, where the closed loop gives +0.06 mV, N1 ended the bit 3.6 mV above its closed-loop level, yet AOUT was still 58 mV above GATE, so the latch called the code too high and the search ended at code 33 and 0.454 mV. The latch now compares AOUT with REFS, AOUT's level sampled on 50 fF at the end of each EQ (xschem/papwake_refsample.sch), so each call asks which way AOUT has moved since EQ. The same decks by hand with a first version of the sample switch: tt sample 18 went to 0.062 mV, tt sample 17 from 0.402 to 0.003 mV, ff samples 1 to 4 from 0.635, 0.423, 0.504 and 0.434 mV to 0.003, 0.087, 0.032 and 0.077 mV. The first switch, a standard 0.42/0.15 pair on 100 fF, was too slow at ss: with AOUT's EQ level at 0.76 V and VDDA at 1.62 V, -40 C, both devices are near off (about 0.8 Mohm), and REFS ended each EQ about 100 mV above AOUT; the switch is now 1 um wide with an lvt nfet (13 kohm there). Two slips on the way, both caught in a whole run: an lvt pfet in the switch leaks 0.1 uA while off at ff 125 C, so REFS followed AOUT within 0.2 us and the ff nominal wake and samples 1 and 3 ended at code 63 (19.9, 23.7 and 13.6 mV); the switch's pfet is now standard and 0.35 long, and the same three decks by hand end at 0.260, 0.003 and 0.032 mV. And drift.py's cell list lacked the new cell, so its ngspice stopped on an unknown subcircuit.
 - **Latch slow at its new reference.** With INN at REFS the latch's 0.42/1 input pair runs at a VSG of 0.48 to 0.86 V instead of 1.05 to 1.40 V. In benches/latch_mismatch.sp, whose INN now follows a diode-connected lvt 8/2 at 5 uA standing for M11 (within 15 mV of REFS at every corner) with its levels 0.1 V either side, ss sample 2 missed 50 ns in 4 rail calls and 1 step call, all at the upper level with AOUT at or near VDDA, where the latch took 45 to 53 ns. The pair is now 1/1: 12 to 13 ns at ss, 9 to 10 ns at tt and 11 ns at ff, with no wrong call in the two samples at each corner (`signoff sim signoff/papwake.toml latch_mismatch --corner C`).
 
 ## Latch, shifters, header, start-up
