@@ -164,7 +164,7 @@ The calibration path and the timing moved away from the plan (doc/plan_changes.m
    * - F4
      - Drift is not run per seed with each seed's own code, and the trim step's temperature law against the offset's is not shown.
      - medium
-     - The drift row is specified at the nominal design; per-seed drift is not run. I_step·Rt varies 0.9 to 3.2 % from −40 to 125 C over 20 bias seeds, and the LSB 0.377 to 0.424 mV (−40 to 125 C, tt).
+     - The drift row is specified at the nominal design; per-seed drift with the 27 C code held exceeds 50 ppm/C in many samples (README, Results). I_step·Rt varies 0.9 to 3.2 % from −40 to 125 C over 20 bias seeds, and the LSB 0.377 to 0.424 mV (−40 to 125 C, tt).
    * - F5
      - Doubling gm1 doubles the unity frequency and costs margin.
      - medium

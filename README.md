@@ -45,6 +45,8 @@ The extracted column is from the whole sign-off run (`signoff run signoff/papwak
 | latch_rail_calls (own row) | 0 wrong | 0 of 224 calls in every sample at tt, ss and ff | | 2 samples of 32 latches a corner | latch_mismatch | met |
 | latch_step_calls (own row) | 0 wrong | 0 of 128 calls in every sample at tt, ss and ff | | 2 samples of 32 latches a corner | latch_mismatch | met |
 
+The drift rows are for the design without mismatch. With mismatch, a part that keeps its 27 C code drifts more, and many samples exceed 50 ppm/C, because the amplifier's offset drifts with temperature and reaches VREF multiplied by the offset gain. Each wake recalibrates the offset at the temperature of that wake.
+
 The latch rows judge the latch's schematic, with INN 0.1 V either side of a replica of REFS; the schematic column's latch compared AOUT with GATE, so its latch rows are left blank. The calibrated offsets of the extracted core lean slightly negative (signed mean −0.09, −0.13 and +0.01 mV at tt, ss and ff), which the decision threshold in doc/design_review.rst (Latch reference) accounts for.
 
 At crossings of the ranges outside CI (benches/crossings.toml: process against temperature and supply, VDD against VDD_LOGIC, passives against transistors) the wake, startup, psrr and loop rows hold as well; doc/design_review.rst gives the figures and the command.
@@ -69,9 +71,11 @@ The picture is made from the GDS by `make layout-png` (layout/render.py). The ot
 | EN | in | wake request, from sleep or about 1.6 us after a disable (wake and wake_gap benches at tt, ss and ff) |
 | CLK | in | 4 MHz engine clock |
 | RST_N | in | asynchronous reset, active low |
-| VREF | out | 0.8 V, for a 2 pF load |
+| VREF | out | 0.8 V, the core's unbuffered output, for a capacitive load of 2 pF that draws no DC current |
 | READY | out | VREF calibrated and in band |
 | SAT | out | every decision agreed, so the offset is beyond the trim range or VDDA is missing |
+
+Raise EN only when VDD and VDD_LOGIC are within 1.62 to 1.98 V. A wake begun while VDD is still rising fails: it ends with SAT high, READY low and VREF far from 0.8 V, until EN falls and rises again.
 
 ## Set-up and commands
 
