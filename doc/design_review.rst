@@ -293,7 +293,7 @@ With the extracted core the calibrated offsets leaned about half an LSB positive
 - Case: tt sample 18 of the extracted wake, its sign-off deck run by hand with the amplifier's nodes written out. At code 34, where the closed loop gives +0.06 mV, N1 ends the bit 3.6 mV above its closed-loop level, but AOUT is still 58 mV above GATE at the strobe. The latch calls the code too high, and the search ends at code 33 and 0.454 mV.
 - Fix: papwake_refsample samples AOUT on 50 fF (REFS) during each EQ clock, and the latch compares AOUT with REFS, so each call asks which way AOUT has moved since EQ (doc/plan_changes.md, section 1). The remaining threshold is (N1_eq − N1_cl)/A1, where N1's diode level sits about 6 mV below its closed-loop level.
 - Threshold referred to the input on the extracted core without mismatch: −41 uV at tt, −80 uV at ss and +12 uV at ff, each within 3 uV. With the latch on GATE the threshold read 43 to 191 uV on the schematic core, and the extracted calibration leaned about +0.25 mV. A script outside the project ran the threshold bench's circuit (benches/threshold.sp, judged bit 3 at code 32) at eight fixed currents into F1 at a time, in three rounds from ±30 nA, and took the half LSB from the closed-loop taps at codes 32 and 33; the bench itself reads the half unit's current from a device of the schematic, which the extracted netlist does not name, so it cannot run on the extracted core (signoff/pending, threshold_budget). The first version of the switch (standard 0.42/0.15 devices, 100 fF) read −45, −91 and −10 uV within 16 uV the same way.
-- Whole run of this revision (``signoff run signoff/papwake.toml``, 29.2 min): vos_cal at most 0.316 mV (ss sample 15), all 60 seeds within 0.4 mV, 16 above the 0.2 mV stretch; signed means −0.09, −0.13 and +0.01 mV at tt, ss and ff. The re-enable of benches/wake_gap.sp now calibrates at ss too (0.160 mV, 17.38 us), because the search's calls no longer depend on GATE, which still falls at 129 mV/us as HOLD rises there (signoff/pending, bias_reenable_kick). Every other row holds as before: drift 10.6, 12.9 and 11.2 ppm/C, PSRR 55.0 to 56.7 dB, phase margin 58.0 to 64.3 degrees.
+- Whole run of this revision (``signoff run signoff/papwake.toml``, 29.2 min): vos_cal at most 0.316 mV (ss sample 15), all 60 seeds within 0.4 mV, 16 above the 0.2 mV stretch; signed means −0.09, −0.13 and +0.01 mV at tt, ss and ff. The re-enable of benches/wake_gap.sp now calibrates at ss too (0.160 mV, 17.38 us), because the search's calls no longer depend on GATE, which still falls at 129 mV/us as HOLD rises there (doc/failures.md, Re-enable from a part-discharged bias cell). Every other row holds as before: drift 10.6, 12.9 and 11.2 ppm/C, PSRR 55.0 to 56.7 dB, phase margin 58.0 to 64.3 degrees.
 
 The change was reviewed as the plan was: a review that had only the specification, the plan and doc/plan_changes.md worked cases through it by hand and reported five findings.
 
@@ -308,7 +308,7 @@ The change was reviewed as the plan was: a review that had only the specificatio
    * - G1
      - In LEAVE's second clock S_hold closes as HOLD falls, which opens the HOLD-gated half of N1's diode tie, while Cc stays parked until the third clock. For 250 ns N1 has only its own capacitance, and the loop through the core has no compensation. A 12 mV raw offset at ss, worked by hand with a two-node model, rings GATE by 60 to 180 mV.
      - high
-     - The sequence is the one before the change; REFS does not alter it. The dip is real: VREF's lowest point after leaving (``vref_low_v`` of the wake bench) is 0.708, 0.698 and 0.755 V in the nominal wakes at tt, ss and ff, and 0.611 V at worst over the seeds (ss sample 19), against 0.616 V before the change. VREF is back in its 0.5 % band by 17.38 us in every wake. The suggested order, Cc back on N1 as HOLD falls, is not tried (signoff/pending, leave_dip).
+     - The sequence is the one before the change; REFS does not alter it. The dip is real: VREF's lowest point after leaving (``vref_low_v`` of the wake bench) is 0.708, 0.698 and 0.755 V in the nominal wakes at tt, ss and ff, and 0.611 V at worst over the seeds (ss sample 19), against 0.616 V before the change. VREF is back in its 0.5 % band by 17.38 us in every wake. The suggested order, Cc back on N1 as HOLD falls, is not tried. No row fails on the dip, so it is not in signoff/pending.
    * - G2
      - The thresholds (−45 uV at tt, −91 uV at ss, from the first version of the switch) exceed the plan's 20 uV budget, so the worst-case offset budget at ss (0.411 mV) and the VREF budget at tt (12.1 mV) no longer close by hand, and about a fifth of seeds would miss the 0.2 mV stretch.
      - medium
@@ -316,7 +316,7 @@ The change was reviewed as the plan was: a review that had only the specificatio
    * - G3
      - REFS is still on AOUT when S_hold closes in LEAVE, so its 50 fF adds to the charge that AOUT brings to GATE (about 8 mV on GATE at ss).
      - low
-     - Seen in the nominal wakes: the lowest VREF after leaving fell from 0.749, 0.738 and 0.759 V (tt, ss, ff, before the change) to 0.708, 0.698 and 0.755 V. The settle phase absorbs it. Not changed; a switch that opens with HOLD would remove it (signoff/pending, leave_dip).
+     - Seen in the nominal wakes: the lowest VREF after leaving fell from 0.749, 0.738 and 0.759 V (tt, ss, ff, before the change) to 0.708, 0.698 and 0.755 V. The settle phase absorbs it. Not changed; a switch that opens with HOLD would remove it.
    * - G4
      - The latch's kickback reaches REFS (50 fF) and AOUT (its wiring) unequally, about 6 uV at the input by hand.
      - low

@@ -78,7 +78,7 @@ Each entry is a failure met while building the first cut, with its cause and the
 - **Extracted wake three times slower.** With 100 um resistor fingers the extracted core held 464 fingers and 3,570 capacitors, and a 6 us stretch of the wake took 131 s against 56 s on the schematic. Extraction models every finger with the kit's width-specific resistor, whose value follows its own voltage. About one finger per 160 um (276 fingers, 2,522 capacitors) and KLU in the wake deck bring that stretch to 68 s.
 - **Ring corners and pins.** pw::ring first ran its side strips over the corners, where two contacts landed 50 nm apart, and pw::pin labelled a pin without painting its metal, which left one block's VSS pin floating in LVS. Both are mended in layout/lib.tcl.
 - **Calibration on the extracted core.** With papwake_core's layout key in signoff/papwake.toml, the whole sign-off run of cbc133b failed the calibration rows. A hand trace of the ss nominal wake (the run's deck with node voltages written out) shows GATE slewing at about 0.1 V/us through the whole power phase, and the bias cell's start-up detector firing at 7.5 us, as HOLD rises: VCASP falls from 0.67 V to 0.28 V and VREF climbs to 1.25 V, so the search ends at code 0. Every ss wake passed in the last whole run on the schematic core with its estimated wire loads (CI of 4069ae2). Without them (CI of a541f01) the schematic core fails the same way in three ss seeds (code 0 and SAT) and ends a fourth at 9.44 mV, and two ff seeds end at 0.436 and 0.404 mV, so the lighter loads expose a weakness that the schematic had too. On the schematic that weakness was the latch (Latch, below): with the new input pair every ss seed is within 0.4 mV. The extracted ss wake, whose hand trace showed the start-up detector firing, has not been run again since, so the reference configuration still simulates the schematic core. A later trace (below, Re-enable from a part-discharged bias cell) found the cause in the wake bench's start.
-- **Re-enable from a part-discharged bias cell.** The wake bench used to start from the operating point with the header on, then the engine's reset turned the header off and EN turned it on again about 1.6 us later: a re-enable after a short disable, not a wake from sleep. A trace of the extracted ss nominal wake in that bench (`signoff sim signoff/papwake.toml wake --corner ss` with the layout key, its deck run by hand with bias nodes written out) shows VDDA down to 0.72 V when the header returns. The bias cell's node A, held by its 0.4 pF CA, is still at 0.48 V while E2 has fallen, so the detector reads A - E2 = 68 mV, above its 0.9 VT threshold, and calls the cell running while its current is starved (PG at 0.8 V). Only when A has discharged (A - E2 negative at 4.5 us) does X rise, slowly, because the detector's tail comes from the starved cell, and the kick comes at 7.5 us, as HOLD rises, with VREF at 0.83 V and GATE at 0.04 V: the search ends at code 0 with SAT. The capacitor CS that should pull X up at a supply rise lifted X by only 0.4 V with the 0.9 V step; the extraction puts 72 fF of wiring on X beside CS (20 fF of it to VSS), and the schematic's re-enable was not traced. In that bench 11 of the 21 extracted ss wakes missed. From sleep (VDD_LOGIC off at the operating point, so the header's pull-up holds it off) the same nominal wake and samples 2, 4, 6 and 8, four of those misses, calibrate to 0.16, 0.36, 0.03, 0.38 and 0.15 mV. benches/wake.sp now starts from sleep, and the re-enable stays as benches/wake_gap.sp with rows of its own (gap_vos_cal, gap_wake_time), whose ss miss is listed in signoff/pending. Attempt 1, not kept: the detector's sense units moved from A to B, so that it reads I2 R1, the cell's current (schematic and layout changed, DRC and LVS clean). With the extracted core at ss it made things worse: the start-up bench reached only 0.540 V, the wake from sleep ended with VREF at 0.398 V, and the re-enable still missed (8.82 mV, wake time 24.0 us); tt and ff passed (`signoff sim signoff/papwake.toml wake_gap startup --corner tt,ss,ff --samples 0` and `wake --corner ss,ff --samples 0`). Not traced further. A discharge of node A while the header is off is the next way to try. With the latch on REFS (Latch referred to GATE, below) the ss re-enable calibrates (0.160 mV, code 31, 17.38 us in the whole run of that revision), because the search's calls no longer depend on GATE, but GATE still falls at 129 mV/us as HOLD rises, so the bias cell's late kick is still there (signoff/pending, bias_reenable_kick).
+- **Re-enable from a part-discharged bias cell.** The wake bench used to start from the operating point with the header on, then the engine's reset turned the header off and EN turned it on again about 1.6 us later: a re-enable after a short disable, not a wake from sleep. A trace of the extracted ss nominal wake in that bench (`signoff sim signoff/papwake.toml wake --corner ss` with the layout key, its deck run by hand with bias nodes written out) shows VDDA down to 0.72 V when the header returns. The bias cell's node A, held by its 0.4 pF CA, is still at 0.48 V while E2 has fallen, so the detector reads A - E2 = 68 mV, above its 0.9 VT threshold, and calls the cell running while its current is starved (PG at 0.8 V). Only when A has discharged (A - E2 negative at 4.5 us) does X rise, slowly, because the detector's tail comes from the starved cell, and the kick comes at 7.5 us, as HOLD rises, with VREF at 0.83 V and GATE at 0.04 V: the search ends at code 0 with SAT. The capacitor CS that should pull X up at a supply rise lifted X by only 0.4 V with the 0.9 V step; the extraction puts 72 fF of wiring on X beside CS (20 fF of it to VSS), and the schematic's re-enable was not traced. In that bench 11 of the 21 extracted ss wakes missed. From sleep (VDD_LOGIC off at the operating point, so the header's pull-up holds it off) the same nominal wake and samples 2, 4, 6 and 8, four of those misses, calibrate to 0.16, 0.36, 0.03, 0.38 and 0.15 mV. benches/wake.sp now starts from sleep, and the re-enable stays as benches/wake_gap.sp with rows of its own (gap_vos_cal, gap_wake_time), whose ss miss was listed in signoff/pending until the latch moved to REFS. Attempt 1, not kept: the detector's sense units moved from A to B, so that it reads I2 R1, the cell's current (schematic and layout changed, DRC and LVS clean). With the extracted core at ss it made things worse: the start-up bench reached only 0.540 V, the wake from sleep ended with VREF at 0.398 V, and the re-enable still missed (8.82 mV, wake time 24.0 us); tt and ff passed (`signoff sim signoff/papwake.toml wake_gap startup --corner tt,ss,ff --samples 0` and `wake --corner ss,ff --samples 0`). Not traced further. A discharge of node A while the header is off is the next way to try. With the latch on REFS (Latch referred to GATE, below) the ss re-enable calibrates (0.160 mV, code 31, 17.38 us in the whole run of that revision), because the search's calls no longer depend on GATE, but GATE still falls at 129 mV/us as HOLD rises, so the bias cell's late kick is still there. It is not mended, and since no row fails on it, it is not in signoff/pending.
 - **Core bench on the wrong DC state.** The core-alone bench first solved an operating point from nodesets taken at tt. At ss it found a state with VREF at 0.208 V. It now starts the core in a transient with a 2 uA pulse into node A in place of the start-up cell: 0.7946 V at ss.
 - **Phase margin after extraction.** The loop's margin falls from 66.6 deg on the schematic (`signoff sim signoff/papwake.toml loop --corner tt --schematic`) to 61.0, 64.3 and 57.9 deg at tt, ss and ff with the extracted core (whole run of cbc133b). It stays above the 45 deg row and is not mended.
 - **AOUT's long track.** With the extracted core the calibrated residues lean about half an LSB positive, and 10 of 60 seeds missed 0.4 mV (CI of e420458). The ports sat at the channel's left end, so AOUT's track ran 363 um, most of it only to reach its port, beside TRIM5 (86 fF of wiring on AOUT, 14.3 fF of it to TRIM5). The sign-off decks of ff samples 19 and 1, run by hand with capacitors edited out of the extracted netlist: sample 19 ends at code 39 (0.666 mV) as extracted, at 40 (0.236 mV) without the AOUT-TRIM5 capacitor, and at 39 with that capacitor moved to VSS, so AOUT's load, not TRIM5's edges, moves the call (each decision waits on AOUT's integration from the equalised level); sample 1 (code 31, 0.635 mV) moves only with every coupling capacitor removed (code 32, -0.003 mV). Fix, a first attempt at the lean: AOUT's port sits just past its last tap, where the latch joins it, which leaves 62 fF on AOUT (5.5 fF to TRIM5); DRC and LVS pass. In `signoff sim signoff/papwake.toml wake --corner ff` ff samples 19 and 9 come within (0.236 and 0.193 mV) and the other six ff misses stay as they were, so AOUT's load is part of the lean, not all of it. The whole run of this revision has 8 of 60 out (signoff/pending, vos_cal).
